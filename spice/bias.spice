@@ -1,0 +1,56 @@
+* bias: every reference from the ibias pin, ground-referred levels for the signal path
+.subckt bias ibias vrefx eref vcasn vcasp vpl vpc vnb vnc vnh qoff vdd vss
+
+* PIN DIODE
+* the bench sinks 50 uA from the pin; every hv PMOS copy has L = 1 um for 1 % ratio error without cascodes
+XP0 ibias ibias vdd vdd sg13_hv_pmos w=16u l=1u ng=2
+
+* HV NMOS MASTER
+XP1 vnh ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
+XNH0 vnh vnh vss vss sg13_hv_nmos w=2u l=1u
+
+* LV PMOS MASTER
+* high-swing diode at the density of the cell sources, 12.5 uA/um
+XNH1 vpl vnh vss vss sg13_hv_nmos w=2u l=1u                   ; 25 uA
+XPLC vpl vpc sl vdd sg13_hv_pmos w=1.6u l=0.45u
+XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
+
+* CASCODE LEVEL
+* an lv diode at the source density puts the VSG of the mirror diode across every lv PMOS source,
+* so the CM mirror of the cells has equal VSD at input and output
+XNH2 vpc vnh vss vss sg13_hv_nmos w=1u l=1u                   ; 12.5 uA
+XPD1 pd pd vdd vdd sg13_lv_pmos w=1u l=0.18u
+XPD2 vpc vpc pd vdd sg13_hv_pmos w=0.8u l=0.45u               ; cascode density
+
+* LV NMOS SINK MASTER
+XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
+XNC0 vnb vnc n0 vss sg13_lv_nmos w=1u l=0.5u
+XN0 n0 vnb vss vss sg13_lv_nmos w=1u l=1u                     ; quarter of the cell sink
+XP3 vnc ibias vdd vdd sg13_hv_pmos w=4u l=1u                  ; 12.5 uA
+XND vnc vnc vss vss sg13_lv_nmos w=0.3u l=1.5u                ; VGS about 0.25 V above the master's
+
+* VREF_X REPLICA
+* one finger of M1 at its finger current, so the CM loop fixes every input device current
+XP4 vrefx ibias vdd vdd sg13_hv_pmos w=12u l=1u ng=2          ; 37.5 uA
+XR vrefx vrefx vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* EMITTER REFERENCE
+* sinks the predistortion diode currents and the replica currents below
+XE eref eref vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+
+* VCASN REPLICA
+* half a finger of the M3/M4 cascode at its density, source on eref, so the joined drain sits at E
+XP6 vcasn ibias vdd vdd sg13_hv_pmos w=12u l=1u ng=2          ; 37.5 uA
+XCN vcasn vcasn eref vss sg13_hv_nmos w=1u l=0.45u
+
+* VCASP REPLICA
+* F = eref + 50 uA x 20 k, so VCE of the quad does not move with temperature
+XP7 fr ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 62.5 uA
+XRF fr eref vss rppd w=1u l=18u b=3
+XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the output cascode at 100 uA
+XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
+
+* Q OFFSET
+* 110 uA into the Q predistortion vc1 diode keeps the damping positive with iqp missing
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=35.2u l=1u ng=4
+.ends bias
