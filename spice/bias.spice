@@ -24,10 +24,10 @@ XPD2 vpc vpc pd vdd sg13_hv_pmos w=0.8u l=0.45u               ; cascode density
 
 * LV NMOS SINK MASTER
 XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
-XNC0 vnb vnc n0 vss sg13_lv_nmos w=1u l=0.5u
-XN0 n0 vnb vss vss sg13_lv_nmos w=1u l=1u                     ; quarter of the cell sink
+XNC0 vnb vnc n0 vss sg13_lv_nmos w=2u l=1u
+XN0 n0 vnb vss vss sg13_lv_nmos w=2u l=1u                     ; quarter of the cell sink
 XP3 vnc ibias vdd vdd sg13_hv_pmos w=4u l=1u                  ; 12.5 uA
-XND vnc vnc vss vss sg13_lv_nmos w=0.3u l=1.5u                ; VGS about 0.25 V above the master's
+XND vnc vnc vss vss sg13_lv_nmos w=0.3u l=2u                  ; 0.35 V across the bottom sink
 
 * VREF_X REPLICA
 * one finger of M1 at its finger current, so the CM loop fixes every input device current
@@ -51,6 +51,6 @@ XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the ou
 XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 
 * Q OFFSET
-* 110 uA into the Q predistortion vc1 diode keeps the damping positive with iqp missing
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=35.2u l=1u ng=4
+* 103 uA into the Q predistortion vc1 diode keeps the damping positive with iqp missing
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=33u l=1u ng=4
 .ends bias

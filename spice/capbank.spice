@@ -5,16 +5,21 @@
 * the series resistor adds a zero that cancels the phase lag of the F pole
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
-XRLP lp vss vss rppd w=1u l=5u
-XRLN ln vss vss rppd w=1u l=5u
+XRLP lp vss vss rppd w=1u l=10u
+XRLN ln vss vss rppd w=1u l=10u
 
 * SWITCHED
 XCSP xp bp cap_cmim w={csw} l={csw}
 XCSN xn bn cap_cmim w={csw} l={csw}
 XSWP bp gsw vss vss sg13_hv_nmos w=10u l=0.45u ng=4
 XSWN bn gsw vss vss sg13_hv_nmos w=10u l=0.45u ng=4
-XRTP bp vss vss rhigh w=0.5u l=100u b=49                     ; bottom-plate tie, about 14 Mohm
-XRTN bn vss vss rhigh w=0.5u l=100u b=49
+* BOTTOM-PLATE TIES
+* anti-parallel diode-connected hv NMOS, far above 10 Mohm near 0 V and clamping at about 0.6 V.
+* A 10 Mohm poly tie would hang some 200 fF on the floating plate and so on X in the high range.
+XTP1 bp bp vss vss sg13_hv_nmos w=0.3u l=2u
+XTP2 vss vss bp vss sg13_hv_nmos w=0.3u l=2u
+XTN1 bn bn vss vss sg13_hv_nmos w=0.3u l=2u
+XTN2 vss vss bn vss sg13_hv_nmos w=0.3u l=2u
 
 * SWITCH DRIVER
 * the second inverter is weak so the switch gate edge is slow and the X kick small

@@ -45,11 +45,11 @@ XMO1 outp vcasp fp vdd sg13_hv_pmos w=10u l=0.45u ng=2
 XMO2 outn vcasp fn vdd sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
-* cascoded, long bottom device for the X common-mode resistance
-XMN1 np vnb vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMNC1 outp vnc np vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMN2 nn vnb vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMNC2 outn vnc nn vss sg13_lv_nmos w=4u l=0.5u ng=2
+* cascoded and long, over 2 Mohm, because four cell outputs on X2 must damp less than 0.02 Gm at x = 1
+XMN1 np vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMNC1 outp vnc np vss sg13_lv_nmos w=8u l=1u ng=4
+XMN2 nn vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMNC2 outn vnc nn vss sg13_lv_nmos w=8u l=1u ng=4
 
 * ESTIMATED WIRE LOADS
 CWFP fp vss 3f

@@ -2,8 +2,28 @@
 .subckt gm_cmfb xp xn vref vcmfb vpb vdd vss
 
 * SENSE
-XRA xp sense vss rhigh w=0.5u l=44u b=9                     ; about 1.2 Mohm, no differential load
-XRB xn sense vss rhigh w=0.5u l=44u b=9
+* each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all; one 1.4 Mohm
+* rhigh instance stalls the operating point of the whole biquad at -20 C
+XRA1 xp ra1 vss rhigh w=0.5u l=44u
+XRA2 ra1 ra2 vss rhigh w=0.5u l=44u
+XRA3 ra2 ra3 vss rhigh w=0.5u l=44u
+XRA4 ra3 ra4 vss rhigh w=0.5u l=44u
+XRA5 ra4 ra5 vss rhigh w=0.5u l=44u
+XRA6 ra5 ra6 vss rhigh w=0.5u l=44u
+XRA7 ra6 ra7 vss rhigh w=0.5u l=44u
+XRA8 ra7 ra8 vss rhigh w=0.5u l=44u
+XRA9 ra8 ra9 vss rhigh w=0.5u l=44u
+XRA10 ra9 sense vss rhigh w=0.5u l=44u
+XRB1 xn rb1 vss rhigh w=0.5u l=44u
+XRB2 rb1 rb2 vss rhigh w=0.5u l=44u
+XRB3 rb2 rb3 vss rhigh w=0.5u l=44u
+XRB4 rb3 rb4 vss rhigh w=0.5u l=44u
+XRB5 rb4 rb5 vss rhigh w=0.5u l=44u
+XRB6 rb5 rb6 vss rhigh w=0.5u l=44u
+XRB7 rb6 rb7 vss rhigh w=0.5u l=44u
+XRB8 rb7 rb8 vss rhigh w=0.5u l=44u
+XRB9 rb8 rb9 vss rhigh w=0.5u l=44u
+XRB10 rb9 sense vss rhigh w=0.5u l=44u
 XCA xp sense cap_cmim w=3u l=3u                              ; bypass keeps the sense wideband
 XCB xn sense cap_cmim w=3u l=3u
 

@@ -3,8 +3,8 @@
 
 * BIAS AND TUNING
 Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vcq1 vdd vss bias
-Xpf itp itn vcf1 vcf2 eref vnh vdd vss predist
-Xpq iqp iqn vcq1 vcq2 eref vnh vdd vss predist
+Xpf itp itn vcf1 vcf2 vcq1 vcq2 eref vnh vdd vss predist
+Xpq iqp iqn vcq1 vcq2 vdd vdd eref vnh vdd vss predist
 
 * TRANSCONDUCTORS
 * gm12 and gmi have crossed inputs for the signs of the state equations. The controlled sources of

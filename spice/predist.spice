@@ -1,5 +1,5 @@
 * predist: Gilbert predistortion, vc1 - vc2 = VT ln(I1/I2) above the emitter reference
-.subckt predist itp itn vc1 vc2 eref vnh vdd vss
+.subckt predist itp itn vc1 vc2 qt1 qt2 eref vnh vdd vss
 
 * PIN DIODES
 * the bench sinks I1 and I2 from the pins, up to 100 uA each
@@ -11,6 +11,11 @@ XPA1 vc1 itp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XPB1 vc2 itn vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XD1 vc1 vc1 eref vss npn13G2 Nx=1 selft=0                             ; quad emitter size
 XD2 vc2 vc2 eref vss npn13G2 Nx=1 selft=0
+
+* TRACKING OUTPUTS
+* 0.15 I1 and 0.15 I2 for the Q predistortion, so the least damping of the Q cell grows with f0
+XPAT qt1 itp vdd vdd sg13_hv_pmos w=1.2u l=1u
+XPBT qt2 itn vdd vdd sg13_hv_pmos w=1.2u l=1u
 
 * HOLD
 * 10 uA less a fifth of I1 + I2 feeds both diodes equally, so vc stays up while the pin currents are missing
