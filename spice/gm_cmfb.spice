@@ -2,28 +2,29 @@
 .subckt gm_cmfb xp xn vref vcmfb vpb vdd vss
 
 * SENSE
-* each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all; one 1.4 Mohm
-* rhigh instance stalls the operating point of the whole biquad at -20 C
-XRA1 xp ra1 vss rhigh w=0.5u l=44u
-XRA2 ra1 ra2 vss rhigh w=0.5u l=44u
-XRA3 ra2 ra3 vss rhigh w=0.5u l=44u
-XRA4 ra3 ra4 vss rhigh w=0.5u l=44u
-XRA5 ra4 ra5 vss rhigh w=0.5u l=44u
-XRA6 ra5 ra6 vss rhigh w=0.5u l=44u
-XRA7 ra6 ra7 vss rhigh w=0.5u l=44u
-XRA8 ra7 ra8 vss rhigh w=0.5u l=44u
-XRA9 ra8 ra9 vss rhigh w=0.5u l=44u
-XRA10 ra9 sense vss rhigh w=0.5u l=44u
-XRB1 xn rb1 vss rhigh w=0.5u l=44u
-XRB2 rb1 rb2 vss rhigh w=0.5u l=44u
-XRB3 rb2 rb3 vss rhigh w=0.5u l=44u
-XRB4 rb3 rb4 vss rhigh w=0.5u l=44u
-XRB5 rb4 rb5 vss rhigh w=0.5u l=44u
-XRB6 rb5 rb6 vss rhigh w=0.5u l=44u
-XRB7 rb6 rb7 vss rhigh w=0.5u l=44u
-XRB8 rb7 rb8 vss rhigh w=0.5u l=44u
-XRB9 rb8 rb9 vss rhigh w=0.5u l=44u
-XRB10 rb9 sense vss rhigh w=0.5u l=44u
+* Each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all. The pieces lie
+* over an n-well tied to sense, because with the substrate as body the resistor model passes its
+* vmax and the power-up transient stalls at 85 C.
+XRA1 xp ra1 sense rhigh w=0.5u l=44u
+XRA2 ra1 ra2 sense rhigh w=0.5u l=44u
+XRA3 ra2 ra3 sense rhigh w=0.5u l=44u
+XRA4 ra3 ra4 sense rhigh w=0.5u l=44u
+XRA5 ra4 ra5 sense rhigh w=0.5u l=44u
+XRA6 ra5 ra6 sense rhigh w=0.5u l=44u
+XRA7 ra6 ra7 sense rhigh w=0.5u l=44u
+XRA8 ra7 ra8 sense rhigh w=0.5u l=44u
+XRA9 ra8 ra9 sense rhigh w=0.5u l=44u
+XRA10 ra9 sense sense rhigh w=0.5u l=44u
+XRB1 xn rb1 sense rhigh w=0.5u l=44u
+XRB2 rb1 rb2 sense rhigh w=0.5u l=44u
+XRB3 rb2 rb3 sense rhigh w=0.5u l=44u
+XRB4 rb3 rb4 sense rhigh w=0.5u l=44u
+XRB5 rb4 rb5 sense rhigh w=0.5u l=44u
+XRB6 rb5 rb6 sense rhigh w=0.5u l=44u
+XRB7 rb6 rb7 sense rhigh w=0.5u l=44u
+XRB8 rb7 rb8 sense rhigh w=0.5u l=44u
+XRB9 rb8 rb9 sense rhigh w=0.5u l=44u
+XRB10 rb9 sense sense rhigh w=0.5u l=44u
 XCA xp sense cap_cmim w=3u l=3u                              ; bypass keeps the sense wideband
 XCB xn sense cap_cmim w=3u l=3u
 

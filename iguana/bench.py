@@ -1,0 +1,228 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "iguana_biquad.spice"
+CELLS = ["bias", "gm_cell", "gm_cmfb", "predist", "capbank", "buffer"]
+KIT_MODELS = "libs.tech/ngspice/models"
+
+# CORNERS
+# Same process, supply, temperature and model sections as the locked corners, for runs outside the sign-off.
+CORNERS = {
+    "tt": ("tt", 3.3, 27, "typ", "typ", "typ"),
+    "ss_hot": ("ss", 2.97, 85, "wcs", "wcs", "wcs"),
+    "ss_cold": ("ss", 2.97, -20, "wcs", "wcs", "wcs"),
+    "ff_cold": ("ff", 3.63, -20, "bcs", "bcs", "bcs"),
+}
+
+# PIN CURRENTS
+IBIAS = 50e-6
+ITUNE = 50e-6                 # each tuning pin at ratio 0
+IQ = 50e-6                    # each Q pin at control 0
+OPTIONS = os.environ.get("IGUANA_OPTIONS", "reltol=1e-4 method=gear")
+
+# Ngspice prints these when a run is void even if it exits with 0.
+FAILURES = re.compile(r"timestep too small|simulation interrupted|doanalyses|no such vector|"
+                      r"unknown subckt|error on line|^error|measure .* failed|aborted",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setting:
+    ratio: float = 0.5        # (I1 - I2) / (I1 + I2) of the f0 tuning pins
+    q_control: float = 0.0    # -1 gives the highest Q, +1 the lowest
+    low_range: bool = False
+    itune_on: bool = True     # False leaves both tuning pins open
+    iq_on: bool = True
+
+    @property
+    def label(self):
+        band = "low" if self.low_range else "high"
+        return f"{band}_x{self.ratio:+.3f}_u{self.q_control:+.3f}"
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "ihp-sg13g2"
+    if not (path / KIT_MODELS).is_dir():
+        raise BenchError(f"no ihp-sg13g2 models under {root}")
+    return path
+
+
+def header(corner):
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    process, vdd, temp, res, cap, hbt = CORNERS[corner]
+    models = kit_root() / KIT_MODELS
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[process]
+    lines = [f"* {corner}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{res}",
+             f".lib {models}/cornerCAP.lib cap_{cap}",
+             f".lib {models}/cornerHBT.lib hbt_{hbt}",
+             f".lib {models}/cornerDIO.lib {dio}",
+             f".option {OPTIONS}",
+             f".temp {temp}",
+             f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def cells_netlist():
+    return "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+
+
+class Context:
+    """Where a bench runs: inside a sign-off command, or in a folder of its own."""
+
+    def __init__(self, folder=None, corner=None):
+        signoff_dir = os.environ.get("SIGNOFF_DIR")
+        if folder is None and signoff_dir:
+            self.folder = Path(signoff_dir)
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            self.corner = corner or "tt"
+            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(header(self.corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(cells_netlist())
+            _, self.vdd, self.temp, *_ = CORNERS[self.corner]
+        init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+        shutil.copy(init, self.folder / ".spiceinit")
+        self.runs = 0
+
+    def deck(self, title, body):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {TOP}\n"
+                f"{body}\n.end\n")
+
+    def run(self, name, title, body, timeout=1800):
+        """Writes NAME.cir, runs it and returns the plots of NAME.raw with the log text."""
+        self.runs += 1
+        deck = self.folder / f"{name}.cir"
+        raw = self.folder / f"{name}.raw"
+        log = self.folder / f"{name}.log"
+        raw.unlink(missing_ok=True)
+        deck.write_text(self.deck(title, body.replace("%RAW%", raw.name)))
+        environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"{deck}: ngspice took over {timeout} s") from error
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        failure = FAILURES.search(text)
+        if result.returncode != 0 or failure:
+            reason = failure.group(0) if failure else f"exit {result.returncode}"
+            raise BenchError(f"{deck}: {reason}, see {log}")
+        if not raw.exists():
+            raise BenchError(f"{deck}: no raw file written, see {log}")
+        return read_raw(raw), text
+
+
+def measures(text):
+    """The `name = value` lines that .meas printed."""
+    found = {}
+    for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def pins(setting, ramp=None):
+    """Bench sources of the bias, tuning and Q pins and the range pin, as SPICE lines."""
+    x, u = setting.ratio, setting.q_control
+    itp = ITUNE * (1 + x) if setting.itune_on else 0.0
+    itn = ITUNE * (1 - x) if setting.itune_on else 0.0
+    iqp = IQ * (1 + u) if setting.iq_on else 0.0
+    iqn = IQ * (1 - u) if setting.iq_on else 0.0
+    level = "{vdd}" if setting.low_range else "0"
+    lines = [f"Iib ibias 0 {IBIAS:.6g}",
+             f"Itp itp 0 {itp:.6g}", f"Itn itn 0 {itn:.6g}",
+             f"Iqp iqp 0 {iqp:.6g}", f"Iqn iqn 0 {iqn:.6g}"]
+    if ramp is None:
+        lines += ["Vdd vdd 0 {vdd}", f"Vrange range 0 {level}"]
+    else:
+        lines += [f"Vdd vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})",
+                  f"Vrange range 0 pwl(0 0 {ramp:.6g} {level})"]
+    return "\n".join(lines)
+
+
+def dut(source="inp_s inn_s", outputs="outp outn"):
+    """The biquad with its 100 ohm differential source and 200 fF output loads."""
+    return "\n".join([
+        f"Xdut inp inn {outputs} vcm ibias itp itn iqp iqn range vdd 0 iguana_biquad",
+        "Rsp inp %s 50" % source.split()[0],
+        "Rsn inn %s 50" % source.split()[1],
+        f"Cop {outputs.split()[0]} 0 200f",
+        f"Con {outputs.split()[1]} 0 200f"])
+
+
+def ac_body(setting, start=1e6, stop=3e9, points=40):
+    """Small-signal response from inp_s/inn_s, a 1 V differential source around vcm."""
+    return "\n".join([
+        pins(setting), dut(),
+        "Ecmi cmi 0 vcm 0 1",
+        "Vsp inp_s cmi dc 0 ac 0.5",
+        "Vsn inn_s cmi dc 0 ac 0.5 180",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"ac dec {points} {start:.6g} {stop:.6g}",
+        "write %RAW% v(outp) v(outn)",
+        ".endc"])
+
+
+def net_names(plot):
+    """Voltage vectors of plain nets, leaving out device-internal nodes and branch currents."""
+    names = []
+    for name, unit in plot.units.items():
+        if unit != "voltage" or "#" in name or name.startswith(("n.", "q.")):
+            continue
+        names.append(name)
+    return names
+
+
+def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6):
+    """Powers the biquad up in a transient and returns .nodeset lines of its end state.
+
+    The DC solver of ngspice often fails on the whole biquad from its own first guess, while a
+    supply ramp always lands on the working point; the nodesets then steer the operating point.
+    """
+    body = "\n".join([
+        pins(setting, ramp=ramp), dut(),
+        "Ecmi cmi 0 vcm 0 1",
+        "Vsp inp_s cmi 0",
+        "Vsn inn_s cmi 0",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 10n {stop:.6g} {stop - 50e-9:.6g}",
+        "write %RAW% all",
+        ".endc"])
+    plots, _ = context.run(name, "power-up to the working point", body)
+    plot = plots[0]
+    values = []
+    for net in net_names(plot):
+        node = net[2:-1] if net.startswith("v(") else net
+        if node in ("0", "gnd"):
+            continue
+        values.append(f"v({node})={float(plot[net][-1].real):.6g}")
+    if not values:
+        raise BenchError(f"{name}: the power-up run returned no node voltages")
+    return "\n".join(".nodeset " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8))
