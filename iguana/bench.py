@@ -28,7 +28,7 @@ IQ = 50e-6                    # each Q pin at control 0
 OPTIONS = os.environ.get("IGUANA_OPTIONS", "reltol=1e-4 method=gear")
 
 # Ngspice prints these when a run is void even if it exits with 0.
-FAILURES = re.compile(r"timestep too small|simulation interrupted|doanalyses|no such vector|"
+FAILURES = re.compile(r"timestep too small|simulation interrupted|doanalyses|no such vector|transient op|"
                       r"unknown subckt|error on line|^error|measure .* failed|aborted",
                       re.IGNORECASE | re.MULTILINE)
 

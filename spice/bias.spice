@@ -51,6 +51,7 @@ XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the ou
 XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 
 * Q OFFSET
-* 103 uA into the Q predistortion vc1 diode keeps the damping positive with iqp missing
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=33u l=1u ng=4
+* 100 uA into the vc1 diode of the Q predistortion cancels iqn at the high-Q end, so the least
+* damping is the tracking part alone and a missing Q current lands on the damped side
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=32u l=1u ng=4
 .ends bias

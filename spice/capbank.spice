@@ -5,8 +5,8 @@
 * the series resistor adds a zero that cancels the phase lag of the F pole
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
-XRLP lp vss vss rppd w=1u l=10u
-XRLN ln vss vss rppd w=1u l=10u
+XRLP lp vss vss rppd w=1u l=7.5u
+XRLN ln vss vss rppd w=1u l=7.5u
 
 * SWITCHED
 XCSP xp bp cap_cmim w={csw} l={csw}
