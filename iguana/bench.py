@@ -44,6 +44,8 @@ class Setting:
     low_range: bool = False
     itune_on: bool = True     # False leaves both tuning pins open
     iq_on: bool = True
+    iqp_on: bool = True       # False leaves iqp alone open
+    iqn_on: bool = True
 
     @property
     def label(self):
@@ -149,8 +151,8 @@ def pins(setting, ramp=None):
     x, u = setting.ratio, setting.q_control
     itp = ITUNE * (1 + x) if setting.itune_on else 0.0
     itn = ITUNE * (1 - x) if setting.itune_on else 0.0
-    iqp = IQ * (1 + u) if setting.iq_on else 0.0
-    iqn = IQ * (1 - u) if setting.iq_on else 0.0
+    iqp = IQ * (1 + u) if setting.iq_on and setting.iqp_on else 0.0
+    iqn = IQ * (1 - u) if setting.iq_on and setting.iqn_on else 0.0
     level = "{vdd}" if setting.low_range else "0"
     lines = [f"Iib ibias 0 {IBIAS:.6g}",
              f"Itp itp 0 {itp:.6g}", f"Itn itn 0 {itn:.6g}",

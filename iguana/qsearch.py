@@ -29,7 +29,7 @@ class Biquad:
         self.runs = 0
 
     def _nodesets(self, setting, fresh=False):
-        key = (setting.low_range, setting.itune_on, setting.iq_on)
+        key = (setting.low_range, setting.itune_on, setting.iq_on, setting.iqp_on, setting.iqn_on)
         if fresh or key not in self.nodesets:
             label = f"settle_{self.runs}"
             self.runs += 1

@@ -12,7 +12,13 @@ XNH0 vnh vnh vss vss sg13_hv_nmos w=2u l=1u
 * LV PMOS MASTER
 * high-swing diode at the density of the cell sources, 12.5 uA/um
 XNH1 vpl vnh vss vss sg13_hv_nmos w=2u l=1u                   ; 25 uA
-XPLC vpl vpc sl vdd sg13_hv_pmos w=1.6u l=0.45u
+* The cascode takes its gate from a local copy of vpc. The shared vpc line carries every cell's
+* top cascode gate and comes down far slower than vnh rises, so with a late ibias the master
+* cascode stayed off, vpl fell to ground and turned every fold source fully on.
+XPLC vpl vpcl sl vdd sg13_hv_pmos w=1.6u l=0.45u
+XNH4 vpcl vnh vss vss sg13_hv_nmos w=1u l=1u                  ; 12.5 uA
+XPD3 pdl pdl vdd vdd sg13_lv_pmos w=1u l=0.18u
+XPD4 vpcl vpcl pdl vdd sg13_hv_pmos w=0.8u l=0.45u
 XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
 
 * CASCODE LEVEL
@@ -45,10 +51,12 @@ XCN vcasn vcasn eref vss sg13_hv_nmos w=1u l=0.45u
 
 * VCASP REPLICA
 * F = eref + 50 uA x 20 k, so VCE of the quad does not move with temperature
-XP7 fr ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 62.5 uA
+XP7 fr ibias vdd vdd sg13_hv_pmos w=32u l=1u ng=4             ; 100 uA
 XRF fr eref vss rppd w=1u l=18u b=3
-XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the output cascode at 100 uA
-XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
+XCP vcasp vcasp fr vdd sg13_hv_pmos w=5u l=0.45u             ; density of the output cascode at 100 uA
+* 50 uA so the line to the ten output cascode gates comes down within some 20 ns of ibias, before
+* the fold sources lift F
+XNH3 vcasp vnh vss vss sg13_hv_nmos w=4u l=1u                 ; 50 uA
 
 * Q OFFSET
 * 100 uA into the vc1 diode of the Q predistortion cancels iqn at the high-Q end, so the least

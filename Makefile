@@ -1,0 +1,21 @@
+PYTHON ?= python3
+
+.PHONY: setup test demo tables signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+demo: setup
+	$(PYTHON) benches/demo.py
+
+tables:
+	$(PYTHON) sizing/extract.py
+
+signoff:
+	signoff run signoff/iguana_biquad.toml
+
+clean:
+	rm -rf build
