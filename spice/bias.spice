@@ -51,12 +51,12 @@ XCN vcasn vcasn eref vss sg13_hv_nmos w=1u l=0.45u
 
 * VCASP REPLICA
 * F = eref + 50 uA x 20 k, so VCE of the quad does not move with temperature
-XP7 fr ibias vdd vdd sg13_hv_pmos w=32u l=1u ng=4             ; 100 uA
+XP7 fr ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 62.5 uA
 XRF fr eref vss rppd w=1u l=18u b=3
-XCP vcasp vcasp fr vdd sg13_hv_pmos w=5u l=0.45u             ; density of the output cascode at 100 uA
-* 50 uA so the line to the ten output cascode gates comes down within some 20 ns of ibias, before
-* the fold sources lift F
-XNH3 vcasp vnh vss vss sg13_hv_nmos w=4u l=1u                 ; 50 uA
+XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the output cascode at 100 uA
+* Kept at 12.5 uA. A 50 uA sink brought the ten output cascodes on early in the supply ramp and X1
+* overshot to 2.2 V at ss_cold, while it helped only where ibias arrives after the supply.
+XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 
 * Q OFFSET
 * 100 uA into the vc1 diode of the Q predistortion cancels iqn at the high-Q end, so the least
