@@ -57,6 +57,9 @@ XCP vcasp vcasp fr vdd sg13_hv_pmos w=1.25u l=0.45u          ; density of the ou
 * Kept at 12.5 uA. A 50 uA sink brought the ten output cascodes on early in the supply ramp and X1
 * overshot to 2.2 V at ss_cold, while it helped only where ibias arrives after the supply.
 XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
+* weak pull-down, about 1 uA: with ibias missing vcasp would float high and hold the output
+* cascodes off, and when ibias arrives the fold sources lift F to 2.3 V before the line comes down
+XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
 * 100 uA into the vc1 diode of the Q predistortion cancels iqn at the high-Q end, so the least

@@ -6,10 +6,12 @@
 XM1 e1 inp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 XM2 e2 inn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 
-* EMITTER BLEEDS
-* about 1 uA each, so E stays a VBE below the bases while the ramp still holds X and M1/M2 low
+* BLEEDS
+* About 1 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
+* joined M3/M4 drain its cascode gate, both past the lv drain limit.
 XB1 e1 vnb vss vss sg13_lv_nmos w=0.3u l=3u
 XB2 e2 vnb vss vss sg13_lv_nmos w=0.3u l=3u
+XB3 e34 vnb vss vss sg13_lv_nmos w=0.3u l=3u
 
 * STEERING QUAD
 * minimum emitter for the least collector-substrate charge on F
