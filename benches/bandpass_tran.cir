@@ -15,12 +15,13 @@ Xdut inp inn outp outn vcm ibias itp itn iqp iqn range vdd 0 iguana_biquad
 * the range pin comes up with the supply in the low range and a 1 ns edge selects the high range
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vrange range 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.501u 0)
-Iib ibias 0 50u
-Itp itp 0 75u
-Itn itn 0 25u
+* the pin references ramp with the supply, as in the startup bench
+Iib ibias 0 pwl(0 0 1u 50u)
+Itp itp 0 pwl(0 0 1u 75u)
+Itn itn 0 pwl(0 0 1u 25u)
 * Q control -0.84 gives Q = 1.9 at mid tuning, typical corner
-Iqp iqp 0 8u
-Iqn iqn 0 92u
+Iqp iqp 0 pwl(0 0 1u 8u)
+Iqn iqn 0 pwl(0 0 1u 92u)
 
 * SOURCE
 Ecm cmi 0 vcm 0 1

@@ -9,12 +9,13 @@ set num_threads=1
 Xdut inp inn outp outn vcm ibias itp itn iqp iqn range vdd 0 iguana_biquad
 
 * SUPPLY AND BIAS
+* the pin references ramp with the supply, as in the startup bench
 Vdd vdd 0 pwl(0 0 1u {vsup})
-Iib ibias 0 50u
-Itp itp 0 55u
-Itn itn 0 45u
-Iqp iqp 0 50u
-Iqn iqn 0 50u
+Iib ibias 0 pwl(0 0 1u 50u)
+Itp itp 0 pwl(0 0 1u 55u)
+Itn itn 0 pwl(0 0 1u 45u)
+Iqp iqp 0 pwl(0 0 1u 50u)
+Iqn iqn 0 pwl(0 0 1u 50u)
 Vrange range 0 pwl(0 0 1u {vsup})
 
 * SOURCE AND LOADS

@@ -146,17 +146,24 @@ def measures(text):
     return found
 
 
-def pins(setting, ramp=None):
-    """Bench sources of the bias, tuning and Q pins and the range pin, as SPICE lines."""
+def pins(setting, ramp=None, ramp_currents=False):
+    """Bench sources of the bias, tuning and Q pins and the range pin, as SPICE lines.
+
+    With ramp_currents the pin currents rise with the supply, as from a bias generator on the
+    same supply. Fixed sinks pull the pins below ground early in the ramp, where the VBIC diodes
+    can stall ngspice at ss_hot.
+    """
     x, u = setting.ratio, setting.q_control
     itp = ITUNE * (1 + x) if setting.itune_on else 0.0
     itn = ITUNE * (1 - x) if setting.itune_on else 0.0
     iqp = IQ * (1 + u) if setting.iq_on and setting.iqp_on else 0.0
     iqn = IQ * (1 - u) if setting.iq_on and setting.iqn_on else 0.0
     level = "{vdd}" if setting.low_range else "0"
-    lines = [f"Iib ibias 0 {IBIAS:.6g}",
-             f"Itp itp 0 {itp:.6g}", f"Itn itn 0 {itn:.6g}",
-             f"Iqp iqp 0 {iqp:.6g}", f"Iqn iqn 0 {iqn:.6g}"]
+    currents = {"Iib ibias": IBIAS, "Itp itp": itp, "Itn itn": itn, "Iqp iqp": iqp, "Iqn iqn": iqn}
+    if ramp is not None and ramp_currents:
+        lines = [f"{name} 0 pwl(0 0 {ramp:.6g} {value:.6g})" for name, value in currents.items()]
+    else:
+        lines = [f"{name} 0 {value:.6g}" for name, value in currents.items()]
     if ramp is None:
         lines += ["Vdd vdd 0 {vdd}", f"Vrange range 0 {level}"]
     else:
@@ -207,7 +214,7 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6):
     supply ramp always lands on the working point; the nodesets then steer the operating point.
     """
     body = "\n".join([
-        pins(setting, ramp=ramp), dut(),
+        pins(setting, ramp=ramp, ramp_currents=True), dut(),
         "Ecmi cmi 0 vcm 0 1",
         "Vsp inp_s cmi 0",
         "Vsn inn_s cmi 0",

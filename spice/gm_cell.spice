@@ -33,15 +33,15 @@ XMC34 m34 vcasn e34 vss sg13_hv_nmos w=4u l=0.45u ng=4       ; holds the joined 
 * With a plain diode input the mirror gain stays under one, also in overload, so every cell has an
 * inverting CM gain of about 15 % of gm1 and X1 and X2 cannot latch high.
 XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 8
-XMP1 tp m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4
-XMP2 tn m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4
+XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
+XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 
 * FOLD SOURCES
 * fixed 50 uA and a CMFB-controlled 50 uA against the 100 uA sink, so a dead loop leaves X low.
 * The controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
 * times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12.
-XMF1 tp vpl vdd vdd sg13_lv_pmos w=4u l=0.18u
-XMF2 tn vpl vdd vdd sg13_lv_pmos w=4u l=0.18u
+XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
+XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
