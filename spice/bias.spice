@@ -33,7 +33,8 @@ XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
 XNC0 vnb vnc n0 vss sg13_lv_nmos w=2u l=1u
 XN0 n0 vnb vss vss sg13_lv_nmos w=2u l=1u                     ; quarter of the cell sink
 XP3 vnc ibias vdd vdd sg13_hv_pmos w=4u l=1u                  ; 12.5 uA
-XND vnc vnc vss vss sg13_lv_nmos w=0.3u l=2u                  ; 0.35 V across the bottom sink
+* wide enough that vnc stays under 1.2 V in the ramp at ss_hot (0.3 um reached 1.33 V)
+XND vnc vnc vss vss sg13_lv_nmos w=0.38u l=2u                 ; about 0.25 V across the bottom sink
 
 * VREF_X REPLICA
 * one finger of M1 at its finger current, so the CM loop fixes every input device current

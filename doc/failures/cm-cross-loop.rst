@@ -1,12 +1,16 @@
 Common-mode loop through gm12 and gm21
 ======================================
 
-Each cell has an inverting residual common-mode transconductance. Through gm21 (X1 to X2) and gm12
-(X2 to X1) the two inverting gains form a positive loop, so the two common-mode loops are coupled.
-The first CMFB had too little conductance on X1 and the pair settled off target.
+Each cell had an inverting residual common-mode transconductance of about 15 % of gm1, because the
+M3/M4 mirror ran at a ratio of one. Through gm21 (X1 to X2) and gm12 (X2 to X1) the two inverting
+gains form a positive loop that couples the two CMFB loops. The first CMFB had too little
+conductance on X1 and the pair settled off target, so its fast path was raised.
 
-We raised the fast-path current of the CMFB (four times its side current into vcmfb) and split the
-fold source 50/50 between a fixed and a controlled half, so the controlled conductance exceeds the
-cross-coupling. The coupling still shows in the cmfb bench: opened at vcm1, X1's loop gain is
-negative at DC because the opened loop carries the unstable cross-loop pole, so the bench leaves that
-margin undecided and the row stays pending.
+The cmfb bench then showed the coupling plainly. Opened at vcm1, X1's loop gain was negative at DC,
+because the opened loop carried the unstable pole of the cross loop, so its phase margin could not
+be read from the loop gain. Read at the crossover it was 44 to 54 degrees in the high range.
+
+We raised the mirror outputs to 13.8 um (ratio 1.15) and cut the fixed fold sources from 4 um to
+2.3 um, so the DC current into F stays the same and the residual common-mode gain of each cell
+comes close to zero. X1's loop gain is now positive at DC with 66 to 68 dB, and every loop has at
+least 72 degrees at every corner. The supply-ramp runs of the swing bench show no latch.
