@@ -4,12 +4,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, response  # noqa: E402
 
 
 def main():
     context = bench.Context(corner="tt")
-    biquad = qsearch.Biquad(context)
+    biquad = response.SettledBiquad(context)
     print("iguana-biquad, schematic, typical corner (3.3 V, 27 C), mid tuning, Q searched to 2")
     print(f"{'range':6} {'ratio':>6} {'Q control':>10} {'f0 (MHz)':>9} {'Q':>6} {'gain (dB)':>9}")
     for band, low_range in (("high", False), ("low", True)):

@@ -3,16 +3,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch as search  # noqa: E402
+from iguana import bench, qsearch, response  # noqa: E402
 
 
 def main():
     context = bench.Context()
-    biquad = search.Biquad(context)
+    biquad = response.SettledBiquad(context)
     for band, low_range in (("low", True), ("high", False)):
         for label, ratio in (("r01", 0.1), ("r09", 0.9)):
             setting = bench.Setting(ratio=ratio, low_range=low_range)
-            point, reached = search.q_for(biquad, setting)
+            point, reached = qsearch.q_for(biquad, setting)
             tag = f"{band}_{label}"
             print(f"q_at_f0_{tag} = {point.q:.4g}")
             print(f"u_at_f0_{tag} = {point.setting.q_control:.4g}")
@@ -25,6 +25,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, search.SearchError, ValueError) as error:
+    except (bench.BenchError, qsearch.SearchError, ValueError) as error:
         print(f"f0 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

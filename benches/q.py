@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, response  # noqa: E402
 
 # f0 targets and the range that holds each near mid tuning
 TARGETS = (("q50", 50e6, True), ("q200", 200e6, False))
@@ -11,7 +11,7 @@ TARGETS = (("q50", 50e6, True), ("q200", 200e6, False))
 
 def main():
     context = bench.Context()
-    biquad = qsearch.Biquad(context)
+    biquad = response.SettledBiquad(context)
     for name, target, low_range in TARGETS:
         for end, control in (("min", 1.0), ("max", -1.0)):
             setting = bench.Setting(q_control=control, low_range=low_range)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, response  # noqa: E402
 
 # Q CONTROL CASES
 # both ends of the control, and each Q pin left open with the other at its mid-scale 50 uA
@@ -17,7 +17,7 @@ CASES = {
 
 def main():
     context = bench.Context()
-    biquad = qsearch.Biquad(context)
+    biquad = response.SettledBiquad(context)
     damping = []
     for band, low_range in (("low", True), ("high", False)):
         for label, ratio in (("r01", 0.1), ("r09", 0.9)):

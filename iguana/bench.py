@@ -28,7 +28,7 @@ IQ = 50e-6                    # each Q pin at control 0
 OPTIONS = os.environ.get("IGUANA_OPTIONS", "reltol=1e-4 method=gear")
 
 # Ngspice prints these when a run is void even if it exits with 0.
-FAILURES = re.compile(r"timestep too small|simulation interrupted|doanalyses|no such vector|transient op|"
+FAILURES = re.compile(r"timestep too small|simulation interrupted|no such vector|transient op|doanalyses|"
                       r"unknown subckt|error on line|^error|measure .* failed|aborted",
                       re.IGNORECASE | re.MULTILINE)
 
@@ -98,7 +98,7 @@ class Context:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         else:
             self.corner = corner or "tt"
-            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner)
+            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(header(self.corner))

@@ -3,7 +3,6 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import bench
-from .fit import fit_bandpass
 
 
 class SearchError(RuntimeError):
@@ -17,44 +16,6 @@ class Point:
     q: float
     gain: float
     error: float
-
-
-class Biquad:
-    """AC runs of the whole biquad, each from a power-up state of a nearby setting."""
-
-    def __init__(self, context, start=1e6, stop=3e9, points=40):
-        self.context = context
-        self.start, self.stop, self.points = start, stop, points
-        self.nodesets = {}
-        self.runs = 0
-
-    def _nodesets(self, setting, fresh=False):
-        key = (setting.low_range, setting.itune_on, setting.iq_on, setting.iqp_on, setting.iqn_on)
-        if fresh or key not in self.nodesets:
-            label = f"settle_{self.runs}"
-            self.runs += 1
-            self.nodesets[key] = bench.settle(self.context, setting, name=label)
-        return self.nodesets[key]
-
-    def response(self, setting):
-        body = bench.ac_body(setting, self.start, self.stop, self.points)
-        for fresh in (False, True):
-            name = f"ac_{self.runs}"
-            self.runs += 1
-            try:
-                plots, _ = self.context.run(name, f"biquad response {setting.label}",
-                                            self._nodesets(setting, fresh) + "\n" + body)
-                break
-            except bench.BenchError:
-                if fresh:
-                    raise
-        plot = plots[0]
-        return plot.scale, plot["v(outp)"] - plot["v(outn)"]
-
-    def measure(self, setting):
-        frequency, response = self.response(setting)
-        result = fit_bandpass(frequency, response, leakage=True)
-        return Point(setting, result.f0, result.q, abs(result.gain), result.error)
 
 
 def secant(evaluate, low, high, target, tolerance, runs, transform=lambda value: value):

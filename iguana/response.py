@@ -1,0 +1,72 @@
+from dataclasses import astuple, replace
+
+from . import bench
+from .fit import fit_bandpass
+from .qsearch import Point
+
+
+class SettledBiquad:
+    """AC runs of the whole biquad, each from the power-up state of the same range at Q control 0.
+
+    The power-up always runs at the middle of the Q control, because at the high-Q end a
+    mismatch sample can be unstable and its transient then ends latched with X1 at a rail.
+    Nodesets from such a state steer the operating point onto the latched solution.
+    """
+
+    def __init__(self, context, start=1e6, stop=3e9, points=40):
+        self.context = context
+        self.start, self.stop, self.points = start, stop, points
+        self.nodesets = {}
+        self.sweeps = {}
+
+    @property
+    def runs(self):
+        return self.context.runs
+
+    @staticmethod
+    def key(setting):
+        return astuple(replace(setting, ratio=0.0, q_control=0.0))
+
+    def settle(self, setting):
+        middle = replace(setting, q_control=0.0)
+        self.nodesets[self.key(setting)] = bench.settle(self.context, middle,
+                                                        name=f"settle_{self.context.runs}")
+        return self.nodesets[self.key(setting)]
+
+    def run(self, name, title, setting, body):
+        """Runs body with the nodesets of its range, settling afresh once if the run fails."""
+        key = self.key(setting)
+        if key not in self.nodesets:
+            self.settle(setting)
+        try:
+            return self.context.run(name, title, self.nodesets[key] + "\n" + body)
+        except bench.BenchError:
+            self.settle(setting)
+            return self.context.run(name, title, self.nodesets[key] + "\n" + body)
+
+    def sweep(self, setting):
+        """Frequency, v(outp) - v(outn) and its biquad fit, one AC run per setting."""
+        if setting.label not in self.sweeps:
+            body = bench.ac_body(setting, self.start, self.stop, self.points)
+            plots, _ = self.run(f"ac_{self.context.runs}", f"biquad response {setting.label}",
+                                setting, body)
+            plot = plots[0]
+            frequency = plot.scale.real
+            response = plot["v(outp)"] - plot["v(outn)"]
+            self.sweeps[setting.label] = (frequency, response,
+                                          fit_bandpass(frequency, response, leakage=True))
+        return self.sweeps[setting.label]
+
+    def measure(self, setting):
+        _, _, fit = self.sweep(setting)
+        return Point(setting, fit.f0, fit.q, abs(fit.gain), fit.error)
+
+    def operating_point(self, setting, vectors=("v(outp)", "v(outn)")):
+        """DC values of vectors with both inputs at the input common mode."""
+        body = "\n".join([bench.pins(setting), bench.dut(),
+                          "Ecmi cmi 0 vcm 0 1", "Vsp inp_s cmi 0", "Vsn inn_s cmi 0",
+                          ".control", "set num_threads=1", "set filetype=binary", "op",
+                          "write %RAW% " + " ".join(vectors), ".endc"])
+        plots, _ = self.run(f"op_{self.context.runs}", f"operating point {setting.label}",
+                            setting, body)
+        return {name: float(plots[0][name][0].real) for name in vectors}

@@ -1,0 +1,134 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from iguana import bench, qsearch
+from iguana.fit import bandpass
+from iguana.rawfile import Plot
+from iguana.response import SettledBiquad
+from iguana.selectivity import selectivity_db
+
+
+def q_of(control):
+    return 1 / (0.32 + 1.4 * (control + 1))
+
+
+def f0_of(ratio):
+    return 600e6 * ratio
+
+
+class FakeContext:
+    """Stands in for ngspice with an ideal biquad whose f0 follows the ratio and Q the Q control."""
+
+    def __init__(self, failures=0, drop=None):
+        self.runs = 0
+        self.failures = failures
+        self.drop = drop
+        self.settled = []
+
+    def run(self, name, title, body):
+        self.runs += 1
+        ratio = self.current(body, "Itp itp") / bench.ITUNE - 1
+        control = self.current(body, "Iqp iqp") / bench.IQ - 1
+        if re.search(r"^tran ", body, re.M):
+            self.settled.append(control)
+            return [self.power_up()], ""
+        if self.failures:
+            self.failures -= 1
+            raise bench.BenchError(f"{name}: timestep too small")
+        if re.search(r"^op$", body, re.M):
+            return [self.operating_point(ratio, control)], ""
+        frequency = np.logspace(6, math.log10(3e9), 140)
+        response = bandpass(frequency, f0_of(ratio), q_of(control), q_of(control))
+        plot = Plot("fake", "", "AC Analysis", "complex")
+        plot.vectors = {"frequency": frequency.astype(complex),
+                        "v(outp)": response / 2, "v(outn)": -response / 2}
+        plot.units = {"frequency": "frequency", "v(outp)": "voltage", "v(outn)": "voltage"}
+        if self.drop:
+            del plot.vectors[self.drop]
+        return [plot], ""
+
+    @staticmethod
+    def current(body, source):
+        """Final value of a pin current, plain or at the end of its power-up ramp."""
+        pattern = rf"^{source} 0 (?:pwl\(0 0 \S+ )?([-+0-9.eE]+)"
+        return float(re.search(pattern, body, re.M).group(1))
+
+    @staticmethod
+    def operating_point(ratio, control):
+        plot = Plot("fake", "", "Operating Point", "real")
+        plot.vectors = {"v(outp)": np.array([2.1 + 0.01 * ratio]),
+                        "v(outn)": np.array([2.1 - 0.002 * control])}
+        plot.units = {"v(outp)": "voltage", "v(outn)": "voltage"}
+        return plot
+
+    @staticmethod
+    def power_up():
+        plot = Plot("fake", "", "Transient Analysis", "real")
+        plot.vectors = {"time": np.array([0.0, 5e-6]), "v(outp)": np.array([0.0, 2.1]),
+                        "v(xdut.x1p)": np.array([0.0, 0.87])}
+        plot.units = {"time": "time", "v(outp)": "voltage", "v(xdut.x1p)": "voltage"}
+        return plot
+
+
+# KNOWN ANSWERS
+def test_q_of_two_at_mid_tuning():
+    context = FakeContext()
+    biquad = SettledBiquad(context)
+    point, reached = qsearch.q_for(biquad, bench.Setting(ratio=0.5))
+    assert reached
+    assert point.q == pytest.approx(2.0, abs=0.1)
+    assert point.setting.q_control == pytest.approx(-1 + (0.5 - 0.32) / 1.4, abs=0.05)
+    assert point.f0 == pytest.approx(300e6, rel=1e-3)
+
+    runs = biquad.runs
+    frequency, response, fit = biquad.sweep(point.setting)
+    assert biquad.runs == runs
+    assert fit.q == pytest.approx(point.q)
+    expected = 10 * math.log10(1 + fit.q**2 * (3 - 1 / 3) ** 2)
+    assert selectivity_db(frequency, response, fit.f0) == pytest.approx(expected, abs=0.01)
+
+
+def test_power_up_runs_at_mid_q_once_per_range():
+    context = FakeContext()
+    biquad = SettledBiquad(context)
+    for low_range in (True, False):
+        biquad.measure(bench.Setting(ratio=0.5, q_control=-1.0, low_range=low_range))
+        biquad.measure(bench.Setting(ratio=0.5, q_control=0.5, low_range=low_range))
+    assert context.settled == [0.0, 0.0]
+    assert biquad.runs == 6
+
+
+def test_failed_run_settles_again():
+    context = FakeContext(failures=1)
+    biquad = SettledBiquad(context)
+    point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
+    assert context.settled == [0.0, 0.0]
+    assert point.f0 == pytest.approx(150e6, rel=1e-3)
+    assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
+
+
+def test_operating_point_reads_its_own_setting():
+    biquad = SettledBiquad(FakeContext())
+    values = biquad.operating_point(bench.Setting(ratio=0.9, q_control=0.5))
+    assert values["v(outp)"] == pytest.approx(2.109)
+    assert values["v(outn)"] == pytest.approx(2.099)
+    values = biquad.operating_point(bench.Setting(ratio=0.1, q_control=-1.0))
+    assert values["v(outp)"] - values["v(outn)"] == pytest.approx(-0.001)
+
+
+# BAD INPUTS
+def test_second_failure_is_raised():
+    biquad = SettledBiquad(FakeContext(failures=2))
+    with pytest.raises(bench.BenchError):
+        biquad.measure(bench.Setting())
+
+
+def test_missing_output_fails():
+    biquad = SettledBiquad(FakeContext(drop="v(outn)"))
+    with pytest.raises(KeyError):
+        biquad.measure(bench.Setting())
+    with pytest.raises(KeyError):
+        biquad.operating_point(bench.Setting(), vectors=("v(outp)", "v(xdut.x1p)"))
