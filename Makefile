@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: setup test demo tables signoff clean
+.PHONY: setup test demo tables signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
@@ -19,3 +19,9 @@ signoff:
 
 clean:
 	rm -rf build
+
+# PLOTS
+# doc/plots/response.png, AC responses of the schematic at tt; needs matplotlib
+plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/response.py

@@ -27,9 +27,10 @@ Rsn inn cmi 50
 Cop outp 0 200f
 Con outn 0 200f
 
+* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold
 .control
 set num_threads=1
-tran 10n 12u 0 20n
+tran 10n 12u 0 5n
 
 * CM ERROR
 let error1 = abs((v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm))

@@ -25,7 +25,7 @@ CORNERS = {
 IBIAS = 50e-6
 ITUNE = 50e-6                 # each tuning pin at ratio 0
 IQ = 50e-6                    # each Q pin at control 0
-OPTIONS = os.environ.get("IGUANA_OPTIONS", "reltol=1e-4 method=gear")
+OPTIONS = os.environ.get("IGUANA_OPTIONS", "reltol=1e-4 method=gear rshunt=1e12")
 
 # Ngspice prints these when a run is void even if it exits with 0.
 FAILURES = re.compile(r"timestep too small|simulation interrupted|no such vector|transient op|doanalyses|"

@@ -34,15 +34,17 @@ class SettledBiquad:
         return self.nodesets[self.key(setting)]
 
     def run(self, name, title, setting, body):
-        """Runs body with the nodesets of its range, settling afresh once if the run fails."""
+        """Runs body with the nodesets of its range, and once more from its own power-up if that fails."""
         key = self.key(setting)
         if key not in self.nodesets:
             self.settle(setting)
         try:
             return self.context.run(name, title, self.nodesets[key] + "\n" + body)
         except bench.BenchError:
-            self.settle(setting)
-            return self.context.run(name, title, self.nodesets[key] + "\n" + body)
+            # The far end of the Q control can miss the operating point from the mid-control
+            # state, so the second try powers up at the setting itself.
+            exact = bench.settle(self.context, setting, name=f"settle_{self.context.runs}")
+            return self.context.run(f"{name}_again", title, exact + "\n" + body)
 
     def sweep(self, setting):
         """Frequency, v(outp) - v(outn) and its biquad fit, one AC run per setting."""

@@ -13,9 +13,9 @@ XD1 vc1 vc1 eref vss npn13G2 Nx=1 selft=0                             ; quad emi
 XD2 vc2 vc2 eref vss npn13G2 Nx=1 selft=0
 
 * TRACKING OUTPUTS
-* 0.25 I1 and 0.25 I2 for the Q predistortion, so the least damping of the Q cell grows with f0
-XPAT qt1 itp vdd vdd sg13_hv_pmos w=2u l=1u
-XPBT qt2 itn vdd vdd sg13_hv_pmos w=2u l=1u
+* 0.22 I1 and 0.22 I2 for the Q predistortion, so the least damping of the Q cell grows with f0
+XPAT qt1 itp vdd vdd sg13_hv_pmos w=1.76u l=1u
+XPBT qt2 itn vdd vdd sg13_hv_pmos w=1.76u l=1u
 
 * HOLD
 * 10 uA less a fifth of I1 + I2 feeds both diodes equally, so vc stays up while the pin currents are missing

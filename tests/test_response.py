@@ -101,11 +101,11 @@ def test_power_up_runs_at_mid_q_once_per_range():
     assert biquad.runs == 6
 
 
-def test_failed_run_settles_again():
+def test_failed_run_powers_up_at_its_own_setting():
     context = FakeContext(failures=1)
     biquad = SettledBiquad(context)
     point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
-    assert context.settled == [0.0, 0.0]
+    assert context.settled == [0.0, -1.0]
     assert point.f0 == pytest.approx(150e6, rel=1e-3)
     assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
 

@@ -11,5 +11,8 @@ its internal nodes. Plain resistors or rppd of the same value converge.
 - The DC solver still fails from its own first guess on some settings. Every bench that needs an
   operating point first powers the biquad up in a transient and passes the end state as nodesets.
   A bench whose operating point falls back to a transient operating point fails.
+- Even from its own power-up state the operating point failed once (q bench, ss_cold, x = 0.32 at
+  the high-Q end) on a singular matrix at an internal node of an rhigh piece. Every run now has
+  1 pS from each node to ground (rshunt), far below any conductance of the design.
 - rppd of 1 Mohm would need five times the area, and its line capacitance lowered f0(0.9) from 760
   to 516 MHz in the high range, so we kept rhigh.

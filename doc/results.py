@@ -1,0 +1,94 @@
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "iguana_biquad.limits.toml"
+CONFIG = ROOT / "signoff" / "iguana_biquad.toml"
+SPEC = ROOT / "build" / "signoff" / "iguana_biquad" / "spec"
+README = ROOT / "README.md"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+
+
+def rows():
+    specs = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
+    return {row["name"]: row for row in specs}
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) or "reported"
+
+
+def values():
+    found = defaultdict(lambda: defaultdict(list))
+    with open(SPEC / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = re.match(r"[a-z_]+", record["where"]).group(0)
+            found[record["row"]][corner].append((float(record["value"]), record["netlist"]))
+    return found
+
+
+def statuses():
+    """Status column of table.md, keyed by the row's 'about' text."""
+    status = {}
+    for line in (SPEC / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8:
+            status[cells[0]] = cells[7]
+    return status
+
+
+def worst(row, numbers):
+    if "min" in row:
+        return min(numbers)
+    if "max" in row:
+        return max(numbers)
+    return max(numbers, key=abs)
+
+
+def table(run):
+    spec, found, status = rows(), values(), statuses()
+    lines = [f"Run: `signoff run signoff/iguana_biquad.toml` on commit {run}, schematic netlists. "
+             "A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.", "",
+             "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | status |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, row in spec.items():
+        cells = []
+        for corner in CORNERS:
+            numbers = [value for value, _ in found.get(name, {}).get(corner, [])]
+            if not numbers:
+                cells.append("")
+            elif "statistic" in row:
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+            else:
+                cells.append(f"{worst(row, numbers):.4g}")
+        state = status.get(row.get("about", ""), "not measured")
+        lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {state} |")
+    return "\n".join(lines)
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+        check=True).stdout.strip()
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{README}: no {BEGIN} ... {END} block")
+    block = f"{BEGIN}\n<!-- written by doc/results.py from the run's spec/values.csv -->\n{table(run)}\n{END}"
+    README.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, text,
+                             flags=re.S))
+
+
+if __name__ == "__main__":
+    main()

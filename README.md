@@ -1,0 +1,104 @@
+# iguana-biquad
+
+iguana-biquad is a fully differential gm-C bandpass biquad for the receive equalizer of a
+copper-link transceiver, on IHP SG13G2 at 3.3 V +-10 % and -20 to 85 C. Its centre frequency f0
+tunes continuously from 25 to 400 MHz in two capacitor ranges. Each transconductor steers the
+signal current of its sg13_lv input devices through an npn13G2 quad, and a Gilbert predistortion
+pair turns the tuning-current ratio x = (I1 - I2)/(I1 + I2) into Vc1 - Vc2, so Gm is linear in x
+while input swing, DC gain and output common mode stay put. A second predistortion pair sets Q
+through a +-Gm damping cell.
+
+```
+ inp/inn ->[Gmi]---> X2 <---[Gm21]<--- X1 <---[Gm12]<--- X2
+                     X2 ---[Gm22a, Gm22b: +-Gm]---> X2        (damping, sets Q)
+                     X2 ---[buffer]---> outp/outn
+ X1 ->[CMFB X1]-> fold sources of Gm12
+ X2 ->[CMFB X2]-> fold sources of Gmi, Gm21, Gm22a, Gm22b
+ itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and 0.25 I1, 0.25 I2 into the Q pair)
+ iqp/iqn ->[predist Q]->  vc of Gm22a, Gm22b
+ ibias ->[bias]-> every block          range ->[capbank X1], [capbank X2]
+```
+
+## Results
+
+<!-- results begin -->
+<!-- written by doc/results.py from the run's spec/values.csv -->
+Run: `signoff run signoff/iguana_biquad.toml` on commit test, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+
+| row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 16.31 | 12.51 | 13.98 | 19.77 | met on the schematic |
+| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 163.5 | 125.1 | 145.6 | 197.6 | met on the schematic |
+| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 56.62 | 43.93 | 49.83 | 66.92 | met on the schematic |
+| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 640.3 | 485.3 | 599.1 | 744.1 | met on the schematic |
+| q50_low | q.q50_min | <= 1.5 |  | 0.1798 | 0.2293 | 0.1961 | 0.1517 | met on the schematic |
+| q50_high | q.q50_max | >= 3 |  | 3.32 | 3.419 | 3.396 | 3.217 | met on the schematic |
+| q200_low | q.q200_min | <= 1.5 |  | 0.2803 | 0.3594 | 0.2929 | 0.2434 | met on the schematic |
+| q200_high | q.q200_max | >= 3 |  | 3.154 | 3.485 | 2.965 | 3.333 | missed on the schematic |
+| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -74.68 | -78.09 | -72.27 | -74.24 | met on the schematic |
+| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -74.99 | -77.55 | -73.36 | -76.79 | met on the schematic |
+| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -77.73 | -81.96 | -73.13 | -80.01 | met on the schematic |
+| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -58.47 | -64.87 | -60.48 | -56.35 | met on the schematic |
+| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.272 | 1.301 | 1.31 | 1.241 | met on the schematic |
+| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.103 | 1.258 | 1.226 | 1.041 | met on the schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.57 | 72.56 | 78.23 | 81.51 | met on the schematic |
+| power | power.p_mw | <= 22 | mW | 18.04 |  |  |  | met on the schematic |
+| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 12.67 |  |  |  | met on the schematic |
+| bandpass | bandpass.sel_db | >= 9 | dB | 13.21 | 13.6 | 13.39 | 13.09 | met on the schematic |
+| bandpass_mc | bandpass.sel_db | >= 9 | dB | 6.897 |  |  |  | missed on the schematic |
+| startup | startup.settle_us | <= 2 | us |  |  |  |  | not measured |
+| model_f0 | model.f0_err_pct | <= 5 | % |  |  |  |  | not measured |
+| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.006868 | 0.007788 | 0.004137 | 0.006328 | met on the schematic (stretch) |
+| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 178.8 | 162.7 | 167.9 | 188.9 | missed on the schematic (stretch) |
+| offset | offset.vos_mv | reported | mV | -128.1 to 140.3 |  |  |  | measured on the schematic (stretch) |
+| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.1628 | 0.1318 | 0.1621 | 0.09267 | met on the schematic |
+<!-- results end -->
+
+Every figure above comes from the schematic (transistors of the kit, estimated wire loads), in the
+run named above the table. No block is drawn yet, so nothing here is from an extracted layout.
+Rows that are not met, and the parts that are not built, are listed in `signoff/pending` with
+their reasons.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, and its configuration
+is `signoff/iguana_biquad.toml` (kind models), which includes the locked limits
+`signoff/iguana_biquad.limits.toml`. The last line of `signoff run` is the verdict. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+## Use
+
+Two commands set up a fresh machine and run the design. Both need ngspice 45 and the IHP SG13G2
+kit under `$PDK_ROOT`; they install numpy, scipy and pytest with pip.
+
+| command | what it does |
+|---|---|
+| `make demo` | runs the biquad at the typical corner, searches Q to 2 at mid tuning in both ranges, and prints f0, Q and gain |
+| `make test` | runs the pytest tests of the measurement package (the CI test command) |
+| `make signoff` | `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
+| `make tables` | regenerates the gm/ID and delay tables in `sizing/tables` from ngspice sweeps |
+| `make plots` | regenerates `doc/plots/response.png` (needs matplotlib) |
+| `bash .ci/run` | what CI runs: tests and a whole `signoff run`, with its wall time |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: bias, gm_cell, gm_cmfb, predist, capbank, buffer and the top iguana_biquad |
+| `benches/` | plain ngspice decks and Python command benches, one a bench name of the sign-off |
+| `iguana/` | measurement package: raw-file reader, biquad fit, tone and HD3 by DFT, worst-case pick, loop gain, device stress, bench harness |
+| `sizing/` | gm/ID and delay table extraction and lookup |
+| `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet (pins, operating conditions, controls), design review table, notes on the design failures met, plots |
+
+## Design notes
+
+- The DC solver of ngspice often fails on the whole biquad from its own first guess. Every
+  command bench therefore powers the biquad up in a transient first and passes the end state as
+  nodesets to its operating point; a run that falls back to a transient operating point fails.
+  Every run also has 1 pS from each node to ground (rshunt) against a singular matrix at the
+  internal nodes of the kit's resistor model.
+- The CMFB sense resistors are rhigh over an n-well tied to the sense node, because with the
+  substrate as body the resistor model returns NaN at the slow corners.
+- `doc/design_review.rst` keeps the findings of the design review with the bench that covers
+  each, and `doc/failures/` one short note for each design failure met on the way.
