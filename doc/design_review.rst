@@ -58,14 +58,14 @@ First review
    * - DR6
      - A 30 to 40 dB CMFB leaves X 30 to 90 mV off vref_x.
      - serious
-     - One CMFB per node with a slow integrating path. X1's loop has about 66 to 68 dB of DC gain.
+     - One CMFB per node with a slow integrating path. X1's loop has 64 to 70 dB of DC gain.
        X2's has 45 to 57 dB, under the 60 dB aim, but its end error stays under 5 mV.
      - startup (settle_us and the end error), tuning, cmfb (DC gain printed)
    * - DR7
      - A full-size +-Q cell, or a missing Q current, reaches the unstable side.
      - serious
      - 100 uA from bias into the vc1 diode of the Q predistortion cancels iqn at the high-Q end,
-       and 0.25 I1 and 0.25 I2 from the f0 predistortion set the least damping. A missing iqp or
+       and 0.22 I1 and 0.22 I2 from the f0 predistortion set the least damping. A missing iqp or
        iqn lands on the damped side.
      - q (signed Q at both ends of the control at 50 and 200 MHz); qends (both ends and each open
        Q pin at ratio 0.1 and 0.9 in both ranges, own row q_control_stable)
@@ -142,7 +142,7 @@ Second review
        reached only Q = 1.56 at ratio 0.1 in the high range, while ratio 0.9 sat at Q = 11 (tt).
      - serious
      - The fixed offset now cancels iqn exactly at the high-Q end, so the least damping is the
-       tracking part, 0.25 (I1 - I2) from the f0 predistortion, which follows the f0 current. The
+       tracking part, 0.22 (I1 - I2) from the f0 predistortion, which follows the f0 current. The
        lead resistor was set at 7.5 um, because a longer one lowered the damping at 0.9 and a
        shorter one let 0.9 go unstable at ff_cold. The range does not enter, since the low range
        stays far from the F pole.

@@ -12,5 +12,5 @@ be read from the loop gain. Read at the crossover it was 44 to 54 degrees in the
 
 We raised the mirror outputs to 13.8 um (ratio 1.15) and cut the fixed fold sources from 4 um to
 2.3 um, so the DC current into F stays the same and the residual common-mode gain of each cell
-comes close to zero. X1's loop gain is now positive at DC with 66 to 68 dB, and every loop has at
+comes close to zero. X1's loop gain is now positive at DC with 64 to 70 dB, and every loop has at
 least 72 degrees at every corner. The supply-ramp runs of the swing bench show no latch.

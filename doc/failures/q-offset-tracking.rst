@@ -8,8 +8,9 @@ at low f0 and the lag of the F pole eats the damping at high f0.
 
 - The offset is now 100 uA and cancels iqn exactly at the high-Q end, so the least damping there is
   the tracking part alone, which grows with the f0 current.
-- Tracking is 0.25 I1 and 0.25 I2 (2 um mirrors against the 8 um pin diodes).
+- Tracking is 0.22 I1 and 0.22 I2 (1.76 um mirrors against the 8 um pin diodes).
 - The lead resistor on C_fix behaves like a real-part conductance that peaks where omega R C is
   one. At 14 um the high range went unstable at ratio 0.9, and at 5 um too, with 10 um best at 0.9
-  but too lossy at 200 MHz. 7.5 um with 0.25 tracking gives Q(u = -1) from 2.1 at ratio 0.1 to 19 at
-  0.9 at ff_cold, and Q = 3.2 or more at 200 MHz.
+  but too lossy at 200 MHz. We settled on 7.5 um. With 0.25 tracking the q200_high row missed at
+  ss_cold (Q = 2.97), so the tracking came down to 0.22, which gives Q = 3.18 there and keeps the
+  least 1/Q over the Q-control ends and open Q pins at 0.075 (Q = 13) at ff_cold.

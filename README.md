@@ -14,7 +14,7 @@ through a +-Gm damping cell.
                      X2 ---[buffer]---> outp/outn
  X1 ->[CMFB X1]-> fold sources of Gm12
  X2 ->[CMFB X2]-> fold sources of Gmi, Gm21, Gm22a, Gm22b
- itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and 0.25 I1, 0.25 I2 into the Q pair)
+ itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and 0.22 I1, 0.22 I2 into the Q pair)
  iqp/iqn ->[predist Q]->  vc of Gm22a, Gm22b
  ibias ->[bias]-> every block          range ->[capbank X1], [capbank X2]
 ```
@@ -23,35 +23,35 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit test, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit a72b9d5, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 16.31 | 12.51 | 13.98 | 19.77 | met on the schematic |
-| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 163.5 | 125.1 | 145.6 | 197.6 | met on the schematic |
-| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 56.62 | 43.93 | 49.83 | 66.92 | met on the schematic |
-| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 640.3 | 485.3 | 599.1 | 744.1 | met on the schematic |
-| q50_low | q.q50_min | <= 1.5 |  | 0.1798 | 0.2293 | 0.1961 | 0.1517 | met on the schematic |
-| q50_high | q.q50_max | >= 3 |  | 3.32 | 3.419 | 3.396 | 3.217 | met on the schematic |
-| q200_low | q.q200_min | <= 1.5 |  | 0.2803 | 0.3594 | 0.2929 | 0.2434 | met on the schematic |
-| q200_high | q.q200_max | >= 3 |  | 3.154 | 3.485 | 2.965 | 3.333 | missed on the schematic |
-| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -74.68 | -78.09 | -72.27 | -74.24 | met on the schematic |
-| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -74.99 | -77.55 | -73.36 | -76.79 | met on the schematic |
-| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -77.73 | -81.96 | -73.13 | -80.01 | met on the schematic |
-| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -58.47 | -64.87 | -60.48 | -56.35 | met on the schematic |
-| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.272 | 1.301 | 1.31 | 1.241 | met on the schematic |
-| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.103 | 1.258 | 1.226 | 1.041 | met on the schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.57 | 72.56 | 78.23 | 81.51 | met on the schematic |
-| power | power.p_mw | <= 22 | mW | 18.04 |  |  |  | met on the schematic |
-| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 12.67 |  |  |  | met on the schematic |
-| bandpass | bandpass.sel_db | >= 9 | dB | 13.21 | 13.6 | 13.39 | 13.09 | met on the schematic |
-| bandpass_mc | bandpass.sel_db | >= 9 | dB | 6.897 |  |  |  | missed on the schematic |
-| startup | startup.settle_us | <= 2 | us |  |  |  |  | not measured |
+| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 16.31 | 12.5 | 13.97 | 19.76 | met on the schematic |
+| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 163.5 | 125 | 145.6 | 197.5 | met on the schematic |
+| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 56.6 | 43.94 | 49.8 | 66.89 | met on the schematic |
+| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 640.1 | 485.2 | 598.9 | 743.6 | met on the schematic |
+| q50_low | q.q50_min | <= 1.5 |  | 0.1786 | 0.2279 | 0.1948 | 0.1506 | met on the schematic |
+| q50_high | q.q50_max | >= 3 |  | 3.616 | 3.732 | 3.716 | 3.49 | met on the schematic |
+| q200_low | q.q200_min | <= 1.5 |  | 0.2789 | 0.3579 | 0.2915 | 0.242 | met on the schematic |
+| q200_high | q.q200_max | >= 3 |  | 3.386 | 3.763 | 3.177 | 3.59 | met on the schematic |
+| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -74.68 | -78.08 | -72.27 | -74.23 | met on the schematic |
+| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -75 | -77.55 | -73.36 | -76.83 | met on the schematic |
+| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -77.74 | -81.97 | -73.14 | -80.05 | met on the schematic |
+| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -58.48 | -64.86 | -60.47 | -56.36 | met on the schematic |
+| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.273 | 1.301 | 1.31 | 1.241 | met on the schematic |
+| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.102 | 1.257 | 1.225 | 1.039 | met on the schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.57 | 72.57 | 78.23 | 81.51 | met on the schematic |
+| power | power.p_mw | <= 22 | mW | 18.03 |  |  |  | met on the schematic |
+| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 12.95 |  |  |  | met on the schematic |
+| bandpass | bandpass.sel_db | >= 9 | dB | 13.17 | 13.6 | 13.35 | 13.06 | met on the schematic |
+| bandpass_mc | bandpass.sel_db | >= 9 | dB | 7.091 |  |  |  | missed on the schematic |
+| startup | startup.settle_us | <= 2 | us | 0.001 | 0.001 | 0.001 | 0.001 | met on the schematic |
 | model_f0 | model.f0_err_pct | <= 5 | % |  |  |  |  | not measured |
-| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.006868 | 0.007788 | 0.004137 | 0.006328 | met on the schematic (stretch) |
-| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 178.8 | 162.7 | 167.9 | 188.9 | missed on the schematic (stretch) |
+| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.007054 | 0.00792 | 0.004256 | 0.00652 | met on the schematic (stretch) |
+| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 178.8 | 162.6 | 167.9 | 188.8 | missed on the schematic (stretch) |
 | offset | offset.vos_mv | reported | mV | -128.1 to 140.3 |  |  |  | measured on the schematic (stretch) |
-| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.1628 | 0.1318 | 0.1621 | 0.09267 | met on the schematic |
+| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.1456 | 0.1145 | 0.1455 | 0.07515 | met on the schematic |
 <!-- results end -->
 
 Every figure above comes from the schematic (transistors of the kit, estimated wire loads), in the
