@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: setup test demo tables signoff plots clean
+.PHONY: setup test demo tables signoff plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
@@ -25,3 +25,8 @@ clean:
 plots: setup
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots/response.py
+
+# CROSSINGS
+# doc/crossings.md, supply ramp and f0 ends at the crossing corners, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py

@@ -105,12 +105,15 @@ class Context:
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text(cells_netlist())
             _, self.vdd, self.temp, *_ = CORNERS[self.corner]
+        # a copy of the top, so every deck of one bench run sees the same top as its cells
+        self.top = self.folder / "iguana_biquad.spice"
+        shutil.copy(TOP, self.top)
         init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(init, self.folder / ".spiceinit")
         self.runs = 0
 
     def deck(self, title, body):
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {TOP}\n"
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {self.top}\n"
                 f"{body}\n.end\n")
 
     def run(self, name, title, body, timeout=1800):

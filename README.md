@@ -78,6 +78,7 @@ kit under `$PDK_ROOT`; they install numpy, scipy and pytest with pip.
 | `make signoff` | `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables` from ngspice sweeps |
 | `make plots` | regenerates `doc/plots/response.png` (needs matplotlib) |
+| `make crossings` | power-up and f0 ends at the crossing corners outside the sign-off, recorded in `doc/crossings.md` |
 | `bash .ci/run` | what CI runs: tests and a whole `signoff run`, with its wall time |
 
 ## Layout of the repository
