@@ -1,0 +1,40 @@
+X1 offset under mismatch
+========================
+
+In the 12-sample mismatch run of the bandpass bench two samples fall under 9 dB (worst 7.09 dB at
+tt). In those samples X1 settles up to 0.5 V off balance. At DC the loop holds X2 near zero, so X1
+carries the offset current of the four cells on X2 divided by Gm21, plus the input offset of gm21.
+Such an X1 offset drives one input device of gm21 nearly off, Gm21 compresses and Q stays near 1
+whatever the Q control does.
+
+We ran the power-up at mid tuning (tt, seeds 3 and 8) with the mismatch of one device group switched
+off at a time (mm_ok = 0 on its instances). The kit then draws the other devices differently, so
+the runs compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch switched off
+     - X1 offset, seed 3 (mV)
+     - X1 offset, seed 8 (mV)
+   * - none
+     - -185
+     - 530
+   * - npn quads of gm_cell
+     - -24
+     - -33
+   * - M1 and M2
+     - 5
+     - -61
+   * - output sinks
+     - -273
+     - -58
+   * - lv PMOS mirror and fold sources
+     - 1
+     - 229
+
+Doubling the length and width of the lv PMOS mirror and fold sources changed the offsets by under
+10 %. The quads are npn13G2 with Nx = 1, whose 10 % emitter-area spread in the kit's mismatch
+model gives a few mV of VBE offset per device. The fix we expect to work is a larger quad emitter
+(and predistortion diodes to match), which adds collector capacitance on F and needs the F-pole and
+Q-tracking balance redone, so the row stays pending for now.
