@@ -33,8 +33,11 @@ the runs compare only roughly.
      - 1
      - 229
 
-Doubling the length and width of the lv PMOS mirror and fold sources changed the offsets by under
-10 %. The quads are npn13G2 with Nx = 1, whose 10 % emitter-area spread in the kit's mismatch
-model gives a few mV of VBE offset per device. The fix we expect to work is a larger quad emitter
-(and predistortion diodes to match), which adds collector capacitance on F and needs the F-pole and
-Q-tracking balance redone, so the row stays pending for now.
+Doubling the length and width of the lv PMOS mirror and fold sources, or of the output sinks,
+changed the offsets by under 10 %, and so did Nx = 2 for the quads and the predistortion diodes.
+The kit's npn13G2 mismatch model draws one 10 % spread of the emitter area for each instance,
+whatever its Nx, which is some 2.6 mV of VBE offset per device. At x near 0 (the Gm22 cells) each
+quad pair then moves several uA of M1's current from one side to the other, and four cells load
+X2. The model rewards only more instances, so the fix we expect to work is a quad of parallel unit
+devices in common centroid (and predistortion diodes to match). That adds collector capacitance on
+F and needs the F-pole and Q-tracking balance redone, so the row stays pending for now.
