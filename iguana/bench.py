@@ -50,7 +50,11 @@ class Setting:
     @property
     def label(self):
         band = "low" if self.low_range else "high"
-        return f"{band}_x{self.ratio:+.3f}_u{self.q_control:+.3f}"
+        missing = [name for name, present in (("itune", self.itune_on), ("iq", self.iq_on),
+                                               ("iqp", self.iqp_on), ("iqn", self.iqn_on))
+                   if not present]
+        return f"{band}_x{self.ratio:+.3f}_u{self.q_control:+.3f}" + "".join(
+            f"_{name}_open" for name in missing)
 
 
 def kit_root():

@@ -41,3 +41,10 @@ quad pair then moves several uA of M1's current from one side to the other, and 
 X2. The model rewards only more instances, so the fix we expect to work is a quad of parallel unit
 devices in common centroid (and predistortion diodes to match). That adds collector capacitance on
 F and needs the F-pole and Q-tracking balance redone, so the row stays pending for now.
+
+Attempt 1 (not kept). Each quad transistor was doubled into two parallel unit devices. Over seeds
+1 to 8 at tt the rms X1 offset fell from about 210 mV to 35 mV. The added collector capacitance on F
+took the high-Q end at ratio 0.9 in the high range to Q = 690 at ff_cold with 0.25 tracking, and to
+Q = 50 with 0.28 tracking, where q200_high at ss_cold drops to about 3.1. A 9 um lead resistor
+instead of 7.5 um left Q = 36 at ff_cold and 2.7 at 200 MHz, ss_cold. The F pole has to come up
+before the larger quad can stay.
