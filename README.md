@@ -23,7 +23,7 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit a72b9d5, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 2e52e55, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
