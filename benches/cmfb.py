@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana.bench import TOP, BenchError, Context, Setting, dut, pins, settle
+from iguana.bench import TOP, BenchError, Context, Setting, dut, input_source, pins, settle
 from iguana.loopgain import LoopGainError, margins, probe_loop_gain
 from iguana.rawfile import RawFileError
 
@@ -67,7 +67,7 @@ def loop_body(setting, nodesets, probed):
     if " 0 iguana_biquad\n" not in device:
         raise BenchError("the bench harness no longer instantiates iguana_biquad as expected")
     lines = [pins(setting), device.replace(" 0 iguana_biquad\n", f" 0 {PROBED}\n", 1),
-             "Ecmi cmi 0 vcm 0 1", "Vsp inp_s cmi 0", "Vsn inn_s cmi 0",
+             input_source(),
              f".include {probed}", nodesets, drive_nodesets(nodesets),
              ".control", "set num_threads=1", "set filetype=binary",
              "op", "write %RAW% v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)", "set appendwrite"]

@@ -28,8 +28,7 @@ RESISTORS = {
 
 
 def control(*lines):
-    return "\n".join([".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
-                      *lines, ".endc"])
+    return bench.control("set appendwrite", *lines)
 
 
 def pick(plot, name, frequency=TARGET_HZ):

@@ -45,11 +45,6 @@ ORDERS = {                    # low range, late sources, their edge, stop time
 }
 
 INSTANCE = bench.dut().splitlines()[0]
-COMMON_MODE = "Ecmi cmi 0 vcm 0 1"
-
-
-def control_lines(*analysis):
-    return "\n".join([".control", "set num_threads=1", "set filetype=binary", *analysis, ".endc"])
 
 
 # POWER-UP
@@ -60,9 +55,9 @@ def power_up(context, devices, label, low_range, late, edge, stop):
         pins = swing.switch_late(pins, late, LATE_AT, edge)
     for rung, (step, gmin) in enumerate(RUNGS):
         name = label if rung == 0 else f"{label}_rung{rung}"
-        body = "\n".join([pins, bench.dut(), COMMON_MODE, "Vsp inp_s cmi 0", "Vsn inn_s cmi 0",
+        body = "\n".join([pins, bench.dut(), bench.input_source(),
                           f".option gmin={gmin:g}", stress.save_cards(devices),
-                          control_lines(f"tran {step:.6g} {stop:.6g}", "write %RAW%")])
+                          bench.control(f"tran {step:.6g} {stop:.6g}", "write %RAW%")])
         try:
             plots, _ = context.run(name, f"swing {label}", body)
         except bench.BenchError:
@@ -84,9 +79,9 @@ def ac_trials(context, setting, nodesets, controls, name):
         analysis += [f"alter iqp dc = {bench.IQ * (1 + control):.6g}",
                      f"alter iqn dc = {bench.IQ * (1 - control):.6g}",
                      AC_SWEEP, "write %RAW% v(outp) v(outn)"]
-    body = "\n".join([nodesets, bench.pins(setting), bench.dut(), COMMON_MODE,
-                      "Vsp inp_s cmi dc 0 ac 0.5", "Vsn inn_s cmi dc 0 ac 0.5 180",
-                      control_lines(*analysis)])
+    body = "\n".join([nodesets, bench.pins(setting), bench.dut(),
+                      bench.input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+                      bench.control(*analysis)])
     plots, _ = context.run(name, "swing Q search", body)
     if len(plots) != len(controls):
         raise bench.BenchError(f"{name}: {len(plots)} AC plots for {len(controls)} settings")
@@ -129,11 +124,11 @@ def hd3_run(context, devices, setting, nodesets, result, gain, label):
     plan = swing.tone_plan(result.f0, result.q, HD3_PERIODS, points=POINTS_PER_PERIOD)
     amplitude = OUTPUT_PEAK / gain / 2
     body = "\n".join([
-        nodesets, bench.pins(setting), bench.dut(), COMMON_MODE,
-        f"Vsp inp_s cmi sin(0 {amplitude:.6g} {plan.frequency:.9g})",
-        f"Vsn inn_s cmi sin(0 {amplitude:.6g} {plan.frequency:.9g} 0 0 180)",
+        nodesets, bench.pins(setting), bench.dut(),
+        bench.input_source(f"sin(0 {amplitude:.6g} {plan.frequency:.9g})",
+                           f"sin(0 {amplitude:.6g} {plan.frequency:.9g} 0 0 180)"),
         stress.save_cards(devices, ["v(outp)", "v(outn)"]),
-        control_lines(f"tran {plan.step:.6g} {plan.stop:.6g} 0 {plan.step:.6g}", "write %RAW%")])
+        bench.control(f"tran {plan.step:.6g} {plan.stop:.6g} 0 {plan.step:.6g}", "write %RAW%")])
     plots, _ = context.run(f"hd3_{label}", f"swing HD3 {label}", body)
     plot = plots[0]
     time_axis = np.asarray(plot.scale, dtype=float)

@@ -189,19 +189,21 @@ def dut(source="inp_s inn_s", outputs="outp outn"):
         f"Con {outputs.split()[1]} 0 200f"])
 
 
+def input_source(positive="0", negative="0"):
+    """The two halves of the 1 V differential source around the input common mode, from vcm."""
+    return "\n".join(["Ecmi cmi 0 vcm 0 1", f"Vsp inp_s cmi {positive}",
+                      f"Vsn inn_s cmi {negative}"])
+
+
+def control(*analysis):
+    return "\n".join([".control", "set num_threads=1", "set filetype=binary", *analysis, ".endc"])
+
+
 def ac_body(setting, start=1e6, stop=3e9, points=40):
     """Small-signal response from inp_s/inn_s, a 1 V differential source around vcm."""
     return "\n".join([
-        pins(setting), dut(),
-        "Ecmi cmi 0 vcm 0 1",
-        "Vsp inp_s cmi dc 0 ac 0.5",
-        "Vsn inn_s cmi dc 0 ac 0.5 180",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"ac dec {points} {start:.6g} {stop:.6g}",
-        "write %RAW% v(outp) v(outn)",
-        ".endc"])
+        pins(setting), dut(), input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+        control(f"ac dec {points} {start:.6g} {stop:.6g}", "write %RAW% v(outp) v(outn)")])
 
 
 def net_names(plot):
@@ -221,16 +223,8 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6):
     supply ramp always lands on the working point; the nodesets then steer the operating point.
     """
     body = "\n".join([
-        pins(setting, ramp=ramp, ramp_currents=True), dut(),
-        "Ecmi cmi 0 vcm 0 1",
-        "Vsp inp_s cmi 0",
-        "Vsn inn_s cmi 0",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"tran 10n {stop:.6g} {stop - 50e-9:.6g}",
-        "write %RAW% all",
-        ".endc"])
+        pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(),
+        control(f"tran 10n {stop:.6g} {stop - 50e-9:.6g}", "write %RAW% all")])
     plots, _ = context.run(name, "power-up to the working point", body)
     plot = plots[0]
     values = []

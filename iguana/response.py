@@ -48,16 +48,16 @@ class SettledBiquad:
 
     def sweep(self, setting):
         """Frequency, v(outp) - v(outn) and its biquad fit, one AC run per setting."""
-        if setting.label not in self.sweeps:
+        key = astuple(setting)
+        if key not in self.sweeps:
             body = bench.ac_body(setting, self.start, self.stop, self.points)
             plots, _ = self.run(f"ac_{self.context.runs}", f"biquad response {setting.label}",
                                 setting, body)
             plot = plots[0]
             frequency = plot.scale.real
             response = plot["v(outp)"] - plot["v(outn)"]
-            self.sweeps[setting.label] = (frequency, response,
-                                          fit_bandpass(frequency, response, leakage=True))
-        return self.sweeps[setting.label]
+            self.sweeps[key] = (frequency, response, fit_bandpass(frequency, response, leakage=True))
+        return self.sweeps[key]
 
     def measure(self, setting):
         _, _, fit = self.sweep(setting)
@@ -65,10 +65,8 @@ class SettledBiquad:
 
     def operating_point(self, setting, vectors=("v(outp)", "v(outn)")):
         """DC values of vectors with both inputs at the input common mode."""
-        body = "\n".join([bench.pins(setting), bench.dut(),
-                          "Ecmi cmi 0 vcm 0 1", "Vsp inp_s cmi 0", "Vsn inn_s cmi 0",
-                          ".control", "set num_threads=1", "set filetype=binary", "op",
-                          "write %RAW% " + " ".join(vectors), ".endc"])
+        body = "\n".join([bench.pins(setting), bench.dut(), bench.input_source(),
+                          bench.control("op", "write %RAW% " + " ".join(vectors))])
         plots, _ = self.run(f"op_{self.context.runs}", f"operating point {setting.label}",
                             setting, body)
         return {name: float(plots[0][name][0].real) for name in vectors}
