@@ -2,3 +2,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "tests"))
+
+import casefiles  # noqa: E402
+
+
+def pytest_sessionstart(session):
+    casefiles.generate()

@@ -1,13 +1,13 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from iguana.fit import FitError, bandpass, control_for_target, fit_bandpass
 from iguana.rawfile import read_plot
+import casefiles
 
-CASES = Path(__file__).parent / "cases"
+CASES = casefiles.CASES
 
 
 def within(measured, expected, tolerance=0.01):

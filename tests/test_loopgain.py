@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,8 +6,9 @@ from scipy.optimize import brentq
 
 from iguana.loopgain import LoopGainError, double_injection, margins, probe_loop_gain
 from iguana.rawfile import read_raw
+import casefiles
 
-CASES = Path(__file__).parent / "cases"
+CASES = casefiles.CASES
 
 
 def sweep(start=1.0, stop=1e10, per_decade=40):

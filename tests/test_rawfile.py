@@ -1,11 +1,10 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from iguana.rawfile import RawFileError, read_plot, read_raw
+import casefiles
 
-CASES = Path(__file__).parent / "cases"
+CASES = casefiles.CASES
 R, C = 1e3, 1e-9
 
 

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,8 +6,9 @@ import pytest
 from iguana.rawfile import read_plot
 from iguana.spectrum import (SpectrumError, coherent_record, harmonic_amplitudes,
                              hd3_dbc, tone_amplitudes)
+import casefiles
 
-CASES = Path(__file__).parent / "cases"
+CASES = casefiles.CASES
 F = 100e6
 PERIOD = 1 / F
 

@@ -1,13 +1,13 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from iguana import stress, swing
 from iguana.rawfile import Plot, read_plot
+import casefiles
 
-CASES = Path(__file__).parent / "cases"
+CASES = casefiles.CASES
 DECK = CASES / "stress.cir"
 INSTANCE = "Xdut c g 0 pair"
 

@@ -1,5 +1,5 @@
 Cubic distortion of a sine for the HD3 tests
-* Generates cubic_tran.raw beside it: cd tests/cases && ngspice -b cubic.cir
+* Generates cubic_tran.raw in the folder it runs in (the test session runs it in build/test-cases)
 * y = x + 0.02 x^3 with x = sin(2 pi 10 MHz t), so the third harmonic is
 * 0.005 and the fundamental 1.015, HD3 = 20 log10(0.005/1.015) = -46.15 dBc.
 * The cube is written as a product because ngspice takes x^3 as |x|^3.

@@ -1,5 +1,5 @@
 RC low-pass for the raw-file reader tests
-* Generates every rc_*.raw file beside it: cd tests/cases && ngspice -b rc.cir
+* Generates every rc_*.raw file in the folder it runs in (the test session runs it in build/test-cases)
 v1 in 0 dc 0 ac 1 pulse(0 1 0 1n 1n 5u 10u)
 r1 in out 1k
 c1 out 0 1n

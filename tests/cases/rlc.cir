@@ -1,5 +1,5 @@
 Series RLC bandpass pair for the biquad fit tests
-* Generates rlc_ac.raw beside it: cd tests/cases && ngspice -b rlc.cir
+* Generates rlc_ac.raw in the folder it runs in (the test session runs it in build/test-cases)
 * f0 = 1/(2 pi sqrt(L C)) = 5.0329 MHz and Q = sqrt(L/C)/R, so Q = 2 for
 * rp and Q = -3 for rn. The negative resistor puts the poles in the right
 * half plane, which .ac evaluates without complaint.

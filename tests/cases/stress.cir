@@ -1,5 +1,5 @@
 Planted over-voltages in a two-level hierarchy for the stress flattener tests
-* Generates stress_tran.raw beside it: cd tests/cases && ngspice -b stress.cir
+* Generates stress_tran.raw in the folder it runs in (the test session runs it in build/test-cases)
 * Planted peaks, every other terminal pair staying lower:
 *   VCE 1.3 V on xdut.xb.xq1 at 0.6 us, emitter pulled to -0.1 V
 *   VCE -1.5 V and reverse VBE 1.8 V on xdut.xa.xq1 at 0.6 us, emitter pushed to 2.7 V
