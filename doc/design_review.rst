@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second review of the plan added two cases
 later. Each finding below is kept with its severity, what we did about it, and the bench or test
 that covers it. Bench names are those of the sign-off configuration; every bench runs at tt,
-ss_hot, ss_cold and ff_cold on the schematic.
+ss_hot, ss_cold and ff_cold on the schematic. Figures in the table are from the schematic, in the
+whole sign-off run of the README table unless a row names an earlier run.
 
 First review
 ------------
@@ -139,7 +140,8 @@ Second review
    * - R2.1
      - A fixed Q offset cannot keep the high-Q end stable at the top of the high range and still
        reach Q = 2 at ratio 0.1. It held: with a 103 uA offset and 0.15 I tracking the biquad
-       reached only Q = 1.56 at ratio 0.1 in the high range, while ratio 0.9 sat at Q = 11 (tt).
+       reached only Q = 1.56 at ratio 0.1 in the high range, while ratio 0.9 sat at Q = 11 (tt, an
+       earlier AC run of the whole biquad at u = -1).
      - serious
      - The fixed offset now cancels iqn exactly at the high-Q end, so the least damping is the
        tracking part, 0.22 (I1 - I2) from the f0 predistortion, which follows the f0 current. The

@@ -9,3 +9,5 @@ Each plate now has two anti-parallel diode-connected hv NMOS (0.3 um / 2 um) to 
 above 10 Mohm near 0 V and clamp at about 0.6 V, so the plate cannot be kicked to -0.7 V when the
 switch opens. The startup bench toggles range after settling and shows the common mode back within
 30 mV in under 0.2 us at every corner.
+
+Figures are from the schematic: the startup bench in the whole sign-off run of the README table.

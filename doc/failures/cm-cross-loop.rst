@@ -14,3 +14,5 @@ We raised the mirror outputs to 13.8 um (ratio 1.15) and cut the fixed fold sour
 2.3 um, so the DC current into F stays the same and the residual common-mode gain of each cell
 comes close to zero. X1's loop gain is now positive at DC with 64 to 70 dB, and every loop has at
 least 72 degrees at every corner. The supply-ramp runs of the swing bench show no latch.
+
+Figures are from the schematic: the cmfb bench at each corner with signoff sim before and after the change, and the whole sign-off run of the README table.

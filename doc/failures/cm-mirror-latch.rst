@@ -8,3 +8,5 @@ the two nodes latched.
 We moved the mirror to lv PMOS (12 um / 0.18 um, four fingers) with a plain diode input. The plain
 diode keeps the mirror gain under one, also in overload, so every cell keeps an inverting
 common-mode gain and X cannot latch high. The kick transient then settled at every corner.
+
+The kick transient was a schematic run of the whole biquad at each corner during design.

@@ -48,3 +48,5 @@ took the high-Q end at ratio 0.9 in the high range to Q = 690 at ff_cold with 0.
 Q = 50 with 0.28 tracking, where q200_high at ss_cold drops to about 3.1. A 9 um lead resistor
 instead of 7.5 um left Q = 36 at ff_cold and 2.7 at 200 MHz, ss_cold. The F pole has to come up
 before the larger quad can stay.
+
+Figures are from the schematic: the bandpass bench in the whole sign-off run of the README table, and power-up runs of the whole biquad at tt with the kit's mismatch sections for the table and the attempt.

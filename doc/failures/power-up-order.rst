@@ -18,3 +18,5 @@ after the end of the supply ramp. With ibias late three faults showed.
 In the normal ramp at ss_cold the quad emitters followed the bases to 1.36 V while X and the input
 devices were still off, over the lv drain limit. Each emitter node has a 1 uA lv NMOS bleed on the
 sink bias, which keeps E a VBE under the bases.
+
+Figures are from the schematic: power-up runs of the swing bench at each corner with signoff sim during design.

@@ -14,3 +14,5 @@ at low f0 and the lag of the F pole eats the damping at high f0.
   but too lossy at 200 MHz. We settled on 7.5 um. With 0.25 tracking the q200_high row missed at
   ss_cold (Q = 2.97), so the tracking came down to 0.22, which gives Q = 3.18 there and keeps the
   least 1/Q over the Q-control ends and open Q pins at 0.075 (Q = 13) at ff_cold.
+
+Figures are from the schematic: AC runs of the whole biquad at u = -1 during design, and the q and qends benches with signoff sim.

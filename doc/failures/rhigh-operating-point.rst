@@ -16,3 +16,5 @@ its internal nodes. Plain resistors or rppd of the same value converge.
   1 pS from each node to ground (rshunt), far below any conductance of the design.
 - rppd of 1 Mohm would need five times the area, and its line capacitance lowered f0(0.9) from 760
   to 516 MHz in the high range, so we kept rhigh.
+
+Figures are from the schematic: the f0 values come from AC runs of the whole biquad at tt, high range, x = 0.9, before and after the resistor change.

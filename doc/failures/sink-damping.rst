@@ -7,3 +7,5 @@ had to reach.
 
 The sinks are now cascoded lv NMOS at L = 1 um (8 um, four fingers each, 100 uA), which brought the
 cell output conductance down to about 1 uS in the cell harness at the typical corner.
+
+The output conductance is from a schematic run of one cell in its harness at tt.

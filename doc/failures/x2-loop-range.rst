@@ -8,3 +8,5 @@ sinks. vcm2 ran to 2.7 V (3.1 V at ff_cold), the loop gain fell under 0 dB, and 
 
 X2's CMFB now drives the controlled sources of all four cells on X2. Its end error is under 5 mV at
 every corner.
+
+Figures are from the schematic: the cmfb and startup benches with signoff sim at tt and ff_cold, before and after the change.
