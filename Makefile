@@ -1,9 +1,17 @@
-PYTHON ?= python3
+# Every target runs in the project's own virtual environment, the same one that .ci/run uses,
+# because the machine's python3 may refuse pip installs outside a venv.
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup test demo tables signoff plots crossings clean
 
-setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV) || (apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv --clear $(VENV))
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -11,10 +19,10 @@ test: setup
 demo: setup
 	$(PYTHON) benches/demo.py
 
-tables:
+tables: setup
 	$(PYTHON) sizing/extract.py
 
-signoff:
+signoff: setup
 	signoff run signoff/iguana_biquad.toml
 
 clean:
@@ -23,7 +31,7 @@ clean:
 # PLOTS
 # doc/plots/response.png, AC responses of the schematic at tt; needs matplotlib
 plots: setup
-	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/response.py
 
 # CROSSINGS
