@@ -68,11 +68,13 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 
 ## Use
 
-Two commands set up a fresh machine and run the design. Both need ngspice 45 and the IHP SG13G2
-kit under `$PDK_ROOT`; they install numpy, scipy and pytest with pip.
+Every target needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` builds a
+virtual environment in `build/venv` with numpy, scipy and pytest, and every other target runs in
+it, so nothing is installed into the machine's own Python. CI uses the same environment.
 
 | command | what it does |
 |---|---|
+| `make setup` | builds `build/venv` (once; the other targets call it) |
 | `make demo` | runs the biquad at the typical corner, searches Q to 2 at mid tuning in both ranges, and prints f0, Q and gain |
 | `make test` | runs the pytest tests of the measurement package (the CI test command) |
 | `make signoff` | `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
