@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import bench
+from .reading import Reading
 
 
 class SearchError(RuntimeError):
@@ -15,7 +16,8 @@ class Point:
     f0: float
     q: float
     gain: float
-    error: float
+    error: float          # rms misfit of the biquad fit
+    reading: Reading = None
 
 
 def secant(evaluate, low, high, target, tolerance, runs, transform=lambda value: value):

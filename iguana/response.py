@@ -1,8 +1,8 @@
 from dataclasses import astuple, replace
 
 from . import bench
-from .fit import fit_bandpass
 from .qsearch import Point
+from .reading import read_biquad
 
 
 class SettledBiquad:
@@ -18,6 +18,7 @@ class SettledBiquad:
         self.start, self.stop, self.points = start, stop, points
         self.nodesets = {}
         self.sweeps = {}
+        self.retries = 0
 
     @property
     def runs(self):
@@ -34,7 +35,10 @@ class SettledBiquad:
         return self.nodesets[self.key(setting)]
 
     def run(self, name, title, setting, body):
-        """Runs body with the nodesets of its range, and once more from its own power-up if that fails."""
+        """Runs body with the nodesets of its range, and once more from its own power-up if that fails.
+
+        Every second try is counted in retries, which each bench prints and a row holds to 0.
+        """
         key = self.key(setting)
         if key not in self.nodesets:
             self.settle(setting)
@@ -43,11 +47,12 @@ class SettledBiquad:
         except bench.BenchError:
             # The far end of the Q control can miss the operating point from the mid-control
             # state, so the second try powers up at the setting itself.
+            self.retries += 1
             exact = bench.settle(self.context, setting, name=f"settle_{self.context.runs}")
             return self.context.run(f"{name}_again", title, exact + "\n" + body)
 
     def sweep(self, setting):
-        """Frequency, v(outp) - v(outn) and its biquad fit, one AC run per setting."""
+        """Frequency, v(outp) - v(outn) and its reading (biquad fit or peak), one AC run per setting."""
         key = astuple(setting)
         if key not in self.sweeps:
             body = bench.ac_body(setting, self.start, self.stop, self.points)
@@ -56,12 +61,12 @@ class SettledBiquad:
             plot = plots[0]
             frequency = plot.scale.real
             response = plot["v(outp)"] - plot["v(outn)"]
-            self.sweeps[key] = (frequency, response, fit_bandpass(frequency, response, leakage=True))
+            self.sweeps[key] = (frequency, response, read_biquad(frequency, response))
         return self.sweeps[key]
 
     def measure(self, setting):
-        _, _, fit = self.sweep(setting)
-        return Point(setting, fit.f0, fit.q, abs(fit.gain), fit.error)
+        _, _, reading = self.sweep(setting)
+        return Point(setting, reading.f0, reading.q, reading.gain, reading.error, reading)
 
     def operating_point(self, setting, vectors=("v(outp)", "v(outn)")):
         """DC values of vectors with both inputs at the input common mode."""
