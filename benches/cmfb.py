@@ -135,6 +135,8 @@ def main():
                 if result.decided:
                     print(f"{label}_ugf_mhz = {result.unity_gain_frequency / 1e6:.4g}")
             sys.stdout.flush()
+    print(f"retries = {context.retries}")
+    print(f"runs = {context.runs}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, reading  # noqa: E402
 from iguana.noise import remove_source, resistor_noise_ratio, thermal_density  # noqa: E402
 from iguana.response import SettledBiquad  # noqa: E402
 from iguana.selectivity import magnitude_at  # noqa: E402
@@ -118,7 +118,10 @@ def main():
         print(f"note: Q = 2 +- 0.1 not reached, closest Q = {point.q:.3g}")
     if not f0_reached:
         print(f"note: f0 = 200 MHz +- 2 % not reached, closest f0 = {point.f0 / 1e6:.4g} MHz")
+    for line in reading.describe(point.reading, "noise"):
+        print(line)
     print(f"f0_mhz = {point.f0 / 1e6:.5g}")
+    print(f"f0_miss_pct = {100 * abs(point.f0 / TARGET_HZ - 1):.3g}")
     print(f"q = {point.q:.4g}")
     print(f"x = {point.setting.ratio:.4g}")
     print(f"u = {point.setting.q_control:.4g}")
@@ -128,6 +131,7 @@ def main():
     print(f"gain_200mhz = {gain:.4g}")
     print(f"vn_in_nv = {referred * 1e9:.4g}")
     print(f"vn_dut_nv = {remove_source(referred, source) * 1e9:.4g}")
+    print(f"retries = {context.retries}")
     print(f"runs = {context.runs}")
 
 

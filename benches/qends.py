@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch, response  # noqa: E402
+from iguana import bench, qsearch, reading, response  # noqa: E402
 
 # Q CONTROL CASES
 # both ends of the control, and each Q pin left open with the other at its mid-scale 50 uA
@@ -24,9 +24,13 @@ def main():
             for case, fields in CASES.items():
                 setting = bench.Setting(ratio=ratio, low_range=low_range, **fields)
                 point = biquad.measure(setting)
-                print(f"q_{band}_{label}_{case} = {point.q:.4g}")
+                tag = f"q_{band}_{label}_{case}"
+                for line in reading.describe(point.reading, tag):
+                    print(line)
+                print(f"{tag} = {point.q:.4g}")
                 damping.append(1 / point.q)
     print(f"inv_q_min = {min(damping):.4g}")
+    print(f"retries = {biquad.retries}")
     print(f"runs = {biquad.runs}")
 
 

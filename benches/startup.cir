@@ -27,37 +27,63 @@ Rsn inn cmi 50
 Cop outp 0 200f
 Con outn 0 200f
 
-* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold
+* 2 ns step limit: both common modes come up in about 20 ns in the ramp, and at 5 ns the f0
+* predistortion diode xpf.xd1 stalled ngspice there at ff_cold once a CMFB latched
 .control
 set num_threads=1
-tran 10n 12u 0 5n
+tran 10n 12u 0 2n
 
-* CM ERROR
-let error1 = abs((v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm))
-let error2 = abs((v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm))
+* CM ERRORS
+* X1 and X2 against vcm, and vcm against its own level at the end of the ramp window
+let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+let error1 = abs(cm1 - v(vcm))
+let error2 = abs(cm2 - v(vcm))
 let error = (error1 + error2 + abs(error1 - error2))/2
-let outside = error gt 0.03
+meas tran vcm_level find v(vcm) at=4.99u
+let drift = abs(v(vcm) - vcm_level)
+let error_ramp = (error + drift + abs(error - drift))/2
 
-* SETTLING WINDOWS
-* Each flag is forced high just after its event and low just before the window ends, so the
-* last falling edge always exists. A loop that never settles then reads the whole window.
-let flag_ramp = (outside or (time lt 1.001u)) and (time lt 4.99u)
-let flag_open = (outside or (time lt 5.001u)) and (time lt 8.49u)
-let flag_close = (outside or (time lt 8.501u)) and (time lt 11.99u)
-meas tran ramp_done when flag_ramp=0.5 fall=last from=0.5u to=5u
-meas tran open_done when flag_open=0.5 fall=last from=4.5u to=8.5u
-meas tran close_done when flag_close=0.5 fall=last from=8u to=12u
+* SETTLING
+* Each flag is forced low just before its window ends, so the last falling edge always exists and
+* a loop that never settles reads the whole window. From the ramp nothing is forced high, because
+* vcm starts 1 V away from its level. A range change is forced high at its own instant only, so a
+* kick that stays inside the band reads one time step.
+let flag_ramp = (error_ramp gt 0.03) and (time lt 4.99u)
+let flag_open = ((error gt 0.03) or (time le 5u)) and (time lt 8.49u)
+let flag_close = ((error gt 0.03) or (time le 8.5u)) and (time lt 11.99u)
+meas tran ramp_done when flag_ramp=0.5 fall=last from=0 to=5u
+meas tran open_done when flag_open=0.5 fall=last from=4.9u to=8.5u
+meas tran close_done when flag_close=0.5 fall=last from=8.4u to=12u
+
+* LARGEST ERRORS AFTER EACH EVENT
+meas tran error_ramp_max max error from=1u to=5u
+meas tran error_open_max max error from=5u to=8.5u
+meas tran error_close_max max error from=8.5u to=12u
+meas tran error_end max error from=11.5u to=12u
+meas tran error1_end max error1 from=11.5u to=12u
+meas tran error2_end max error2 from=11.5u to=12u
 
 * FIGURES
-let settle_us = (ramp_done - 1u)*1e6
+* settle_us counts from the start of the supply ramp, the range figures from their own edge
+let settle_us = ramp_done*1e6
 print settle_us
-let settle_us = (open_done - 5u)*1e6
-print settle_us
-let settle_us = (close_done - 8.5u)*1e6
-print settle_us
-meas tran error_end max error from=11.5u to=12u
+let settle_open_us = (open_done - 5u)*1e6
+print settle_open_us
+let settle_close_us = (close_done - 8.5u)*1e6
+print settle_close_us
+let cm_error_ramp_mv = error_ramp_max*1e3
+print cm_error_ramp_mv
+let cm_error_open_mv = error_open_max*1e3
+print cm_error_open_mv
+let cm_error_close_mv = error_close_max*1e3
+print cm_error_close_mv
 let cm_error_mv = error_end*1e3
 print cm_error_mv
+let cm_error_x1_mv = error1_end*1e3
+print cm_error_x1_mv
+let cm_error_x2_mv = error2_end*1e3
+print cm_error_x2_mv
 .endc
 
 .end

@@ -6,11 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, fit, spectrum, stress, swing  # noqa: E402
+from iguana import bench, reading, spectrum, stress, swing  # noqa: E402
+from iguana.response import SettledBiquad  # noqa: E402
+from iguana.selectivity import SelectivityError, magnitude_at  # noqa: E402
 
 # HD3 POINTS
 POINTS = {"low_r01": (True, 0.1), "low_r09": (True, 0.9),
@@ -18,9 +18,8 @@ POINTS = {"low_r01": (True, 0.1), "low_r09": (True, 0.9),
 TARGET_Q = 2.0
 Q_TOLERANCE = 0.1
 OUTPUT_PEAK = 0.1             # V differential, 200 mVpp
-GRID = (-1.0, -0.98, -0.95, -0.9, -0.8, -0.6, -0.3, 0.0, 0.5, 1.0)     # dense where Q is steep
-REFINE_STEPS = 5
-AC_SWEEP = "ac dec 40 1e6 3e9"
+GRID = (-1.0, -0.95, -0.85, -0.65, -0.35, 0.0, 0.5, 1.0)     # dense where Q is steep
+REFINE_STEPS = 4
 POINTS_PER_PERIOD = 200
 HD3_PERIODS = 5
 
@@ -30,112 +29,98 @@ HD3_PERIODS = 5
 # rises with the supply.
 STRESS_SETTING = bench.Setting(ratio=0.9, q_control=1.0, low_range=False)
 RAMP = 1e-6
-# The VBIC npn can stall with "timestep too small" where ibias comes on late and X2 jumps
-# (ss_hot and ss_cold). A failed run is repeated down this ladder of step and gmin, and the
-# bench fails only when every rung fails. 1e-10 S across each junction is far below any bias.
-RUNGS = ((2e-9, 1e-12), (2e-9, 1e-10), (0.5e-9, 1e-10))
-LATE_AT = 3e-6
-ORDERS = {                    # low range, late sources, their edge, stop time
-    "order_all_on": (False, (), 0, 5e-6),
-    "order_all_on_low": (True, (), 0, 5e-6),
-    "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 6e-6),
-    "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 6e-6),
-    "order_late_bias": (False, ("Iib",), 10e-9, 6e-6),
-    "order_late_bias_slow": (False, ("Iib",), 1e-6, 6e-6),
+STEP = 2e-9
+RERUN_STEP = 0.5e-9
+LATE_AT = 2e-6
+# With the tuning pins open the f0 predistortion diodes carry only their 3.3 uA hold current. At
+# ff_cold both common modes then rise 0.4 V in about 15 ns at 0.51 us of the ramp, the default
+# trtol of 7 lets the 2 ns steps jump that edge, and Newton fails at xpf.xd1. trtol = 1 makes
+# the step follow the edge. The late bias orders keep trtol = 7, because with trtol = 1 they
+# spend 0.1 ps steps on the bias edge.
+ORDERS = {                    # low range, late sources, their edge, stop time, trtol
+    "order_all_on": (False, (), 0, 3e-6, 7),
+    "order_all_on_low": (True, (), 0, 3e-6, 7),
+    "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 4e-6, 1),
+    "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 4.5e-6, 1),
+    "order_late_bias": (False, ("Iib",), 10e-9, 4e-6, 7),
+    "order_late_bias_slow": (False, ("Iib",), 1e-6, 4.5e-6, 7),
 }
 
 INSTANCE = bench.dut().splitlines()[0]
 
 
 # POWER-UP
-def power_up(context, devices, label, low_range, late, edge, stop):
+def power_up(context, devices, label, low_range, late, edge, stop, trtol):
+    """Peaks of one power-up order, and whether it had to be run again at the finer step."""
     setting = dataclasses.replace(STRESS_SETTING, low_range=low_range)
     pins = bench.pins(setting, ramp=RAMP)
     if late:
         pins = swing.switch_late(pins, late, LATE_AT, edge)
-    for rung, (step, gmin) in enumerate(RUNGS):
-        name = label if rung == 0 else f"{label}_rung{rung}"
-        body = "\n".join([pins, bench.dut(), bench.input_source(),
-                          f".option gmin={gmin:g}", stress.save_cards(devices),
+    for step, name in ((STEP, label), (RERUN_STEP, f"{label}_rerun")):
+        body = "\n".join([pins, bench.dut(), bench.input_source(), f".option trtol={trtol}",
+                          stress.save_cards(devices),
                           bench.control(f"tran {step:.6g} {stop:.6g}", "write %RAW%")])
         try:
             plots, _ = context.run(name, f"swing {label}", body)
         except bench.BenchError:
             log = context.folder / f"{name}.log"
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or rung == len(RUNGS) - 1:
+            if not stalled or step == RERUN_STEP:
                 raise
+            print(f"note: {label} stalled with timestep too small and is run again "
+                  f"with a {RERUN_STEP * 1e9:g} ns step")
             continue
-        if rung:
-            print(f"note: {label} stalled with timestep too small and was run again "
-                  f"with a {step * 1e9:g} ns step and gmin {gmin:g} S")
-        return stress.peaks(devices, plots[0], label)
+        return stress.peaks(devices, plots[0], label), step != STEP
 
 
 # Q SEARCH
-def ac_trials(context, setting, nodesets, controls, name):
-    analysis = ["set appendwrite"]
-    for control in controls:
-        analysis += [f"alter iqp dc = {bench.IQ * (1 + control):.6g}",
-                     f"alter iqn dc = {bench.IQ * (1 - control):.6g}",
-                     AC_SWEEP, "write %RAW% v(outp) v(outn)"]
-    body = "\n".join([nodesets, bench.pins(setting), bench.dut(),
-                      bench.input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
-                      bench.control(*analysis)])
-    plots, _ = context.run(name, "swing Q search", body)
-    if len(plots) != len(controls):
-        raise bench.BenchError(f"{name}: {len(plots)} AC plots for {len(controls)} settings")
-    found = {}
-    for control, plot in zip(controls, plots):
-        frequency = np.asarray(plot.scale.real, dtype=float)
-        response = plot["v(outp)"] - plot["v(outn)"]
-        # A heavily damped response may not fit a biquad, and its setting is left out.
-        try:
-            result = fit.fit_bandpass(frequency, response, leakage=True)
-        except fit.FitError:
-            result = None
-        found[control] = (result, frequency, response)
-    return found
-
-
-def search_q(context, setting, nodesets, label):
-    found = ac_trials(context, setting, nodesets, GRID, f"q_{label}_grid")
-
+def search_q(biquad, setting, label):
+    """Q control for Q = 2 from one AC run over the grid and a few single runs between."""
     def trials():
-        return [swing.Trial(control, result.q if result else math.nan)
-                for control, (result, _, _) in found.items()]
+        found = []
+        for control in sorted(tried):
+            point = biquad.measure(dataclasses.replace(setting, q_control=control))
+            found.append(swing.Trial(control, point.q))
+        return found
 
-    for step in range(REFINE_STEPS):
+    tried = {item.q_control for item in biquad.sweep_controls(setting, GRID)}
+    for control in GRID:
+        if control not in tried:
+            unread = biquad.unread[dataclasses.astuple(
+                dataclasses.replace(setting, q_control=control))]
+            print(f"note: {label} Q control {control:+g} left out of the search, {unread}")
+    for _ in range(REFINE_STEPS):
         best = swing.closest(trials(), TARGET_Q)
         if abs(best.q - TARGET_Q) <= Q_TOLERANCE / 2:
             break
         control = swing.next_control(trials(), TARGET_Q)
-        if control is None or control in found:
+        if control is None or control in tried:
             break
-        found.update(ac_trials(context, setting, nodesets, (control,), f"q_{label}_{step + 1}"))
+        biquad.measure(dataclasses.replace(setting, q_control=control))
+        tried.add(control)
     best = swing.closest(trials(), TARGET_Q)
-    result, frequency, response = found[best.control]
-    gain = float(np.interp(math.log(result.f0), np.log(frequency), np.abs(response)))
-    return best.control, result, gain
+    return dataclasses.replace(setting, q_control=best.control)
 
 
 # HD3
-def hd3_run(context, devices, setting, nodesets, result, gain, label):
-    plan = swing.tone_plan(result.f0, result.q, HD3_PERIODS, points=POINTS_PER_PERIOD)
+def hd3_run(biquad, devices, setting, label):
+    frequency, response, found = biquad.sweep(setting)
+    gain = float(magnitude_at(frequency, response, found.f0)[0])
+    plan = swing.tone_plan(found.f0, abs(found.q), HD3_PERIODS, points=POINTS_PER_PERIOD)
     amplitude = OUTPUT_PEAK / gain / 2
     body = "\n".join([
-        nodesets, bench.pins(setting), bench.dut(),
+        bench.pins(setting), bench.dut(),
         bench.input_source(f"sin(0 {amplitude:.6g} {plan.frequency:.9g})",
                            f"sin(0 {amplitude:.6g} {plan.frequency:.9g} 0 0 180)"),
         stress.save_cards(devices, ["v(outp)", "v(outn)"]),
         bench.control(f"tran {plan.step:.6g} {plan.stop:.6g} 0 {plan.step:.6g}", "write %RAW%")])
-    plots, _ = context.run(f"hd3_{label}", f"swing HD3 {label}", body)
+    plots, _ = biquad.run(f"hd3_{label}", f"swing HD3 {label}", setting, body)
     plot = plots[0]
-    time_axis = np.asarray(plot.scale, dtype=float)
-    output = np.asarray(plot["v(outp)"] - plot["v(outn)"], dtype=float)
+    time_axis = plot.scale.real
+    output = (plot["v(outp)"] - plot["v(outn)"]).real
     first = spectrum.harmonic_amplitudes(time_axis, output, plan.frequency, plan.periods)[0]
     hd3 = spectrum.hd3_dbc(time_axis, output, plan.frequency, plan.periods)
-    return hd3, 2 * first, stress.peaks(devices, plot, f"hd3_{label}")
+    return found, hd3, 2 * first, stress.peaks(devices, plot, f"hd3_{label}")
 
 
 def describe(name, peak):
@@ -159,28 +144,29 @@ def main():
           f"{sum(not d.is_npn for d in devices)} sg13_lv devices")
 
     # POWER-UP
-    collected = {}
+    collected, reruns = {}, 0
     for label, order in ORDERS.items():
-        collected[label] = power_up(context, devices, label, *order)
+        collected[label], rerun = power_up(context, devices, label, *order)
+        reruns += rerun
 
     # HD3 AT THE TUNING ENDS
+    # One power-up at mid tuning and mid Q control steers every run of its range.
+    biquad = SettledBiquad(context)
+    for low_range in (True, False):
+        biquad.settle(bench.Setting(ratio=0.5, low_range=low_range))
     hd3_peaks = []
     for label, (low_range, ratio) in POINTS.items():
-        setting = bench.Setting(ratio=ratio, q_control=-0.9, low_range=low_range)
-        nodesets = bench.settle(context, setting, name=f"settle_{label}")
-        control, result, gain = search_q(context, setting, nodesets, label)
-        setting = dataclasses.replace(setting, q_control=control)
-        hd3, swing_peak, found = hd3_run(context, devices, setting, nodesets, result, gain, label)
-        hd3_peaks.append(found)
+        setting = search_q(biquad, bench.Setting(ratio=ratio, low_range=low_range), label)
+        found, hd3, swing_peak, peaks = hd3_run(biquad, devices, setting, label)
+        hd3_peaks.append(peaks)
         print(f"hd3_{label}_dbc = {hd3:.4g}")
-        print(f"q_at_hd3_{label} = {result.q:.4g}")
-        print(f"u_at_hd3_{label} = {control:.5g}")
-        print(f"f0_at_hd3_{label}_mhz = {result.f0 / 1e6:.5g}")
-        print(f"fit_error_at_hd3_{label} = {result.error:.3g}")
+        print(f"q_at_hd3 = {found.q:.4g}")
+        print(f"q_at_hd3_{label} = {found.q:.4g}")
+        print(f"u_at_hd3_{label} = {setting.q_control:.5g}")
+        for line in reading.describe(found, f"hd3_{label}"):
+            print(line)
+        print(f"f0_at_hd3_{label}_mhz = {found.f0 / 1e6:.5g}")
         print(f"vout_at_hd3_{label}_mvpp = {swing_peak * 1e3:.4g}")
-        if abs(result.q - TARGET_Q) > Q_TOLERANCE:
-            print(f"note: Q = {TARGET_Q:g} +- {Q_TOLERANCE:g} not reached at {label}, "
-                  f"HD3 taken at the closest Q {result.q:.3g}")
     collected["hd3"] = stress.highest(hd3_peaks)
 
     # STRESS
@@ -195,14 +181,16 @@ def main():
     for label, found in [*collected.items(), ("overall", overall)]:
         for kind, peak in found.items():
             print(describe(f"{label} peak {kind}", peak))
-    print(f"ngspice_runs = {context.runs}")
-    print(f"wall time {time.monotonic() - started:.0f} s")
+    print(f"reruns = {reruns}")
+    print(f"retries = {context.retries}")
+    print(f"runs = {context.runs}")
+    print(f"note: wall time {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, fit.FitError, spectrum.SpectrumError, stress.StressError,
-            swing.SwingError, KeyError) as error:
+    except (bench.BenchError, reading.ReadingError, spectrum.SpectrumError, stress.StressError,
+            swing.SwingError, SelectivityError, KeyError, ValueError) as error:
         print(f"swing bench failed: {error}", file=sys.stderr)
         sys.exit(1)

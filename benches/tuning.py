@@ -25,6 +25,7 @@ def main():
         print(f"vocm_shift_{band}_mv = {1e3 * (max(band_levels) - min(band_levels)):.4g}")
         levels += band_levels
     print(f"vocm_shift_mv = {1e3 * (max(levels) - min(levels)):.4g}")
+    print(f"retries = {biquad.retries}")
     print(f"runs = {biquad.runs}")
 
 

@@ -7,6 +7,10 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from iguana.worst import worst_of_row  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "iguana_biquad.limits.toml"
 CONFIG = ROOT / "signoff" / "iguana_biquad.toml"
 SPEC = ROOT / "build" / "signoff" / "iguana_biquad" / "spec"
@@ -48,14 +52,6 @@ def statuses():
     return status
 
 
-def worst(row, numbers):
-    if "min" in row:
-        return min(numbers)
-    if "max" in row:
-        return max(numbers)
-    return max(numbers, key=abs)
-
-
 def table(run):
     spec, found, status = rows(), values(), statuses()
     lines = [f"Run: `signoff run signoff/iguana_biquad.toml` on commit {run}, schematic netlists. "
@@ -71,7 +67,8 @@ def table(run):
             elif "statistic" in row:
                 cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
             else:
-                cells.append(f"{worst(row, numbers):.4g}")
+                value, _ = worst_of_row(numbers, row.get("min"), row.get("max"))
+                cells.append(f"{value:.4g}")
         state = status.get(row.get("about", ""), "not measured")
         lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {state} |")

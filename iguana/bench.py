@@ -115,6 +115,7 @@ class Context:
         init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(init, self.folder / ".spiceinit")
         self.runs = 0
+        self.retries = 0      # second tries after a failed run, printed by every bench
 
     def deck(self, title, body):
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {self.top}\n"

@@ -24,7 +24,9 @@ def secant(evaluate, low, high, target, tolerance, runs, transform=lambda value:
     """Control in [low, high] where evaluate(control) reaches target, by regula falsi.
 
     Returns (control, value, reached). When the target lies outside the values at the ends,
-    the end closer to it is returned with reached False.
+    the end closer to it is returned with reached False. Where two new points in a row land on
+    the same side of the target, the next one halves the bracket, because regula falsi on a
+    curved response can creep towards the target from one side only.
     """
     if runs < 2:
         raise SearchError("a search needs two runs or more")
@@ -34,6 +36,7 @@ def secant(evaluate, low, high, target, tolerance, runs, transform=lambda value:
     def offset(value):
         return transform(value) - goal
 
+    sides = []
     for _ in range(runs - 2):
         close = min(points, key=lambda item: abs(offset(item[1])))
         if abs(close[1] - target) <= tolerance:
@@ -45,8 +48,12 @@ def secant(evaluate, low, high, target, tolerance, runs, transform=lambda value:
         left = max(below, key=lambda item: offset(item[1]))
         right = min(above, key=lambda item: offset(item[1]))
         fraction = offset(left[1]) / (offset(left[1]) - offset(right[1]))
+        if len(sides) >= 2 and sides[-1] == sides[-2]:
+            fraction = 0.5
         control = left[0] + fraction * (right[0] - left[0])
-        points.append((control, evaluate(control)))
+        value = evaluate(control)
+        points.append((control, value))
+        sides.append(offset(value) > 0)
     close = min(points, key=lambda item: abs(offset(item[1])))
     return close[0], close[1], abs(close[1] - target) <= tolerance
 

@@ -2,7 +2,7 @@ from dataclasses import astuple, replace
 
 from . import bench
 from .qsearch import Point
-from .reading import read_biquad
+from .reading import ReadingError, read_biquad
 
 
 class SettledBiquad:
@@ -18,11 +18,15 @@ class SettledBiquad:
         self.start, self.stop, self.points = start, stop, points
         self.nodesets = {}
         self.sweeps = {}
-        self.retries = 0
+        self.unread = {}      # settings whose response gave no reading, with the reason
 
     @property
     def runs(self):
         return self.context.runs
+
+    @property
+    def retries(self):
+        return self.context.retries
 
     @staticmethod
     def key(setting):
@@ -47,22 +51,61 @@ class SettledBiquad:
         except bench.BenchError:
             # The far end of the Q control can miss the operating point from the mid-control
             # state, so the second try powers up at the setting itself.
-            self.retries += 1
+            self.context.retries += 1
             exact = bench.settle(self.context, setting, name=f"settle_{self.context.runs}")
             return self.context.run(f"{name}_again", title, exact + "\n" + body)
 
     def sweep(self, setting):
         """Frequency, v(outp) - v(outn) and its reading (biquad fit or peak), one AC run per setting."""
         key = astuple(setting)
+        if key in self.unread:
+            raise self.unread[key]
         if key not in self.sweeps:
             body = bench.ac_body(setting, self.start, self.stop, self.points)
             plots, _ = self.run(f"ac_{self.context.runs}", f"biquad response {setting.label}",
                                 setting, body)
-            plot = plots[0]
-            frequency = plot.scale.real
-            response = plot["v(outp)"] - plot["v(outn)"]
-            self.sweeps[key] = (frequency, response, read_biquad(frequency, response))
+            self._keep(setting, plots[0])
         return self.sweeps[key]
+
+    def sweep_controls(self, setting, controls):
+        """Sweeps of setting at each Q control, all in one ngspice run.
+
+        Returns the readable settings. The others are kept with their reason in unread, and
+        sweep() raises it for them.
+        """
+        wanted = [float(control) for control in controls
+                  if astuple(replace(setting, q_control=float(control))) not in self.sweeps]
+        if wanted:
+            analysis = ["set appendwrite"]
+            for control in wanted:
+                analysis += [f"alter iqp dc = {bench.IQ * (1 + control):.6g}",
+                             f"alter iqn dc = {bench.IQ * (1 - control):.6g}",
+                             f"ac dec {self.points} {self.start:.6g} {self.stop:.6g}",
+                             "write %RAW% v(outp) v(outn)"]
+            first = replace(setting, q_control=wanted[0])
+            body = "\n".join([bench.pins(first), bench.dut(),
+                              bench.input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+                              bench.control(*analysis)])
+            plots, _ = self.run(f"ac_{self.context.runs}", f"biquad responses {setting.label}",
+                                first, body)
+            if len(plots) != len(wanted):
+                raise bench.BenchError(f"{len(plots)} AC plots for {len(wanted)} Q controls")
+            for control, plot in zip(wanted, plots):
+                try:
+                    self._keep(replace(setting, q_control=control), plot)
+                except ReadingError:
+                    pass
+        found = [replace(setting, q_control=float(control)) for control in controls]
+        return [item for item in found if astuple(item) in self.sweeps]
+
+    def _keep(self, setting, plot):
+        frequency = plot.scale.real
+        response = plot["v(outp)"] - plot["v(outn)"]
+        try:
+            self.sweeps[astuple(setting)] = (frequency, response, read_biquad(frequency, response))
+        except ReadingError as error:
+            self.unread[astuple(setting)] = error
+            raise
 
     def measure(self, setting):
         _, _, reading = self.sweep(setting)

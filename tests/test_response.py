@@ -24,6 +24,7 @@ class FakeContext:
 
     def __init__(self, failures=0, drop=None):
         self.runs = 0
+        self.retries = 0
         self.failures = failures
         self.drop = drop
         self.settled = []
@@ -104,8 +105,10 @@ def test_power_up_runs_at_mid_q_once_per_range():
 def test_failed_run_powers_up_at_its_own_setting():
     context = FakeContext(failures=1)
     biquad = SettledBiquad(context)
+    assert biquad.retries == 0
     point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
     assert context.settled == [0.0, -1.0]
+    assert biquad.retries == 1
     assert point.f0 == pytest.approx(150e6, rel=1e-3)
     assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
 
@@ -124,6 +127,14 @@ def test_second_failure_is_raised():
     biquad = SettledBiquad(FakeContext(failures=2))
     with pytest.raises(bench.BenchError):
         biquad.measure(bench.Setting())
+    assert biquad.retries == 1
+
+
+def test_clean_runs_count_no_retry():
+    biquad = SettledBiquad(FakeContext())
+    for control in (-1.0, 0.0, 1.0):
+        biquad.measure(bench.Setting(ratio=0.5, q_control=control))
+    assert biquad.retries == 0
 
 
 def test_missing_output_fails():
@@ -132,3 +143,35 @@ def test_missing_output_fails():
         biquad.measure(bench.Setting())
     with pytest.raises(KeyError):
         biquad.operating_point(bench.Setting(), vectors=("v(outp)", "v(xdut.x1p)"))
+
+
+# SEARCH
+def test_search_on_a_curved_response_reaches_its_target():
+    calls = []
+
+    def curved(control):
+        calls.append(control)
+        return math.exp(4 * control)
+
+    control, value, reached = qsearch.secant(curved, 0.0, 1.0, 20.0, 0.05, runs=9)
+    assert reached
+    assert value == pytest.approx(20.0, abs=0.05)
+    assert control == pytest.approx(math.log(20.0) / 4, abs=1e-3)
+    assert len(calls) <= 9
+
+
+def test_search_in_both_directions():
+    for slope in (1.0, -1.0):
+        control, value, reached = qsearch.secant(lambda x: 3 + slope * x ** 3, -1.0, 1.0,
+                                                 3.5, 0.01, runs=12)
+        assert reached
+        assert control == pytest.approx(slope * 0.5 ** (1 / 3), abs=0.01)
+
+
+def test_target_out_of_reach_returns_the_closer_end():
+    control, value, reached = qsearch.secant(lambda x: 2 * x, 0.0, 1.0, 5.0, 0.01, runs=7)
+    assert not reached
+    assert (control, value) == (1.0, 2.0)
+    control, value, reached = qsearch.secant(lambda x: 2 * x, 0.0, 1.0, -5.0, 0.01, runs=7)
+    assert not reached
+    assert (control, value) == (0.0, 0.0)

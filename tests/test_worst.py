@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from iguana.worst import WorstCaseError, worst
+from iguana.worst import WorstCaseError, worst, worst_of_row
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
@@ -52,3 +52,30 @@ def test_bad_row_and_labels():
         worst([1.0], "minimum")
     with pytest.raises(WorstCaseError, match="labels"):
         worst([1.0, 2.0], "min", ["tt"])
+
+
+# AGAINST A ROW'S LIMITS
+@pytest.mark.parametrize("values, limits, expected", [
+    ([9.5, 11.0, 12.5, 14.0], dict(minimum=9), (9.5, "tt")),
+    ([14.0, 12.5, 11.0, 9.5], dict(minimum=9), (9.5, "ff_cold")),
+    ([-52.0, -47.0, -44.0, -41.5], dict(maximum=-40), (-41.5, "ff_cold")),
+    ([-41.5, -44.0, -47.0, -52.0], dict(maximum=-40), (-41.5, "tt")),
+    ([1.95, 2.08, 2.0, 1.93], dict(minimum=1.9, maximum=2.1), (2.08, "ss_hot")),
+    ([1.93, 2.0, 2.08, 1.95], dict(minimum=1.9, maximum=2.1), (2.08, "ss_cold")),
+    ([1.99, 2.3, 1.7, 2.0], dict(minimum=1.9, maximum=2.1), (1.7, "ss_cold")),
+    ([-128.1, 140.3, 3.0, -7.5], {}, (140.3, "ss_hot")),
+    ([140.3, 3.0, -7.5, -141.0], {}, (-141.0, "ff_cold")),
+])
+def test_worst_of_row(values, limits, expected):
+    assert worst_of_row(values, labels=CORNERS, **limits) == expected
+
+
+def test_worst_of_row_checks():
+    with pytest.raises(WorstCaseError, match="no values"):
+        worst_of_row([], maximum=1)
+    with pytest.raises(WorstCaseError, match="NaN"):
+        worst_of_row([1.0, math.nan], maximum=1)
+    with pytest.raises(WorstCaseError, match="not a number"):
+        worst_of_row([1.0, 2.0], minimum="1")
+    with pytest.raises(WorstCaseError, match="above"):
+        worst_of_row([1.0, 2.0], minimum=3, maximum=2)
