@@ -31,7 +31,7 @@ STRESS_SETTING = bench.Setting(ratio=0.9, q_control=1.0, low_range=False)
 RAMP = 1e-6
 STEP = 2e-9
 RERUN_STEP = 0.5e-9
-LATE_AT = 2e-6
+LATE_AT = 3e-6
 # With the tuning pins open the f0 predistortion diodes carry only their 3.3 uA hold current. At
 # ff_cold both common modes then rise 0.4 V in about 15 ns at 0.51 us of the ramp, the default
 # trtol of 7 lets the 2 ns steps jump that edge, and Newton fails at xpf.xd1. trtol = 1 makes
@@ -40,10 +40,10 @@ LATE_AT = 2e-6
 ORDERS = {                    # low range, late sources, their edge, stop time, trtol
     "order_all_on": (False, (), 0, 3e-6, 7),
     "order_all_on_low": (True, (), 0, 3e-6, 7),
-    "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 4e-6, 1),
-    "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 4.5e-6, 1),
-    "order_late_bias": (False, ("Iib",), 10e-9, 4e-6, 7),
-    "order_late_bias_slow": (False, ("Iib",), 1e-6, 4.5e-6, 7),
+    "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 5e-6, 1),
+    "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 5.5e-6, 1),
+    "order_late_bias": (False, ("Iib",), 10e-9, 5e-6, 7),
+    "order_late_bias_slow": (False, ("Iib",), 1e-6, 5.5e-6, 7),
 }
 
 INSTANCE = bench.dut().splitlines()[0]

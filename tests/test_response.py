@@ -22,11 +22,12 @@ def f0_of(ratio):
 class FakeContext:
     """Stands in for ngspice with an ideal biquad whose f0 follows the ratio and Q the Q control."""
 
-    def __init__(self, failures=0, drop=None):
+    def __init__(self, failures=0, drop=None, pole=None):
         self.runs = 0
         self.retries = 0
         self.failures = failures
         self.drop = drop
+        self.pole = pole      # Hz of an extra real pole after the biquad
         self.settled = []
 
     def run(self, name, title, body):
@@ -41,15 +42,22 @@ class FakeContext:
             raise bench.BenchError(f"{name}: timestep too small")
         if re.search(r"^op$", body, re.M):
             return [self.operating_point(ratio, control)], ""
+        altered = [float(value) / bench.IQ - 1
+                   for value in re.findall(r"^alter iqp dc = (\S+)$", body, re.M)]
+        return [self.response(ratio, item) for item in altered or [control]], ""
+
+    def response(self, ratio, control):
         frequency = np.logspace(6, math.log10(3e9), 140)
         response = bandpass(frequency, f0_of(ratio), q_of(control), q_of(control))
+        if self.pole:
+            response = response / (1 + 1j * frequency / self.pole)
         plot = Plot("fake", "", "AC Analysis", "complex")
         plot.vectors = {"frequency": frequency.astype(complex),
                         "v(outp)": response / 2, "v(outn)": -response / 2}
         plot.units = {"frequency": "frequency", "v(outp)": "voltage", "v(outn)": "voltage"}
         if self.drop:
             del plot.vectors[self.drop]
-        return [plot], ""
+        return plot
 
     @staticmethod
     def current(body, source):
@@ -111,6 +119,45 @@ def test_failed_run_powers_up_at_its_own_setting():
     assert biquad.retries == 1
     assert point.f0 == pytest.approx(150e6, rel=1e-3)
     assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
+
+
+def test_extra_pole_is_read_from_the_peak():
+    biquad = SettledBiquad(FakeContext(pole=1.2e9))
+    point = biquad.measure(bench.Setting(ratio=0.9, q_control=-0.5))
+    assert point.error > 0.02
+    assert point.reading.source == "peak"
+    assert point.f0 == pytest.approx(point.reading.peak.f0)
+    assert point.q == pytest.approx(point.reading.peak.q)
+
+    # the fit alone would read f0 several per cent under the peak
+    assert point.reading.fit.f0 < 0.98 * point.f0
+
+
+def test_batch_sweeps_match_single_runs():
+    single = SettledBiquad(FakeContext())
+    batch = SettledBiquad(FakeContext())
+    setting = bench.Setting(ratio=0.5)
+    controls = (-1.0, -0.6, 0.0, 1.0)
+    found = batch.sweep_controls(setting, controls)
+    assert [item.q_control for item in found] == list(controls)
+    assert batch.runs == 2
+    for control in controls:
+        alone = single.measure(bench.Setting(ratio=0.5, q_control=control))
+        together = batch.measure(bench.Setting(ratio=0.5, q_control=control))
+        assert together.q == pytest.approx(alone.q, rel=1e-9)
+        assert together.q == pytest.approx(q_of(control), rel=1e-3)
+    assert batch.runs == 2
+
+
+def test_unreadable_sweep_is_kept_out_of_the_batch():
+    biquad = SettledBiquad(FakeContext(pole=1.2e9))
+    setting = bench.Setting(ratio=4.5)
+    found = biquad.sweep_controls(setting, (-0.5, 1.0))
+    assert [item.q_control for item in found] == [1.0]
+    runs = biquad.runs
+    with pytest.raises(ValueError, match="no upper -3 dB edge"):
+        biquad.measure(bench.Setting(ratio=4.5, q_control=-0.5))
+    assert biquad.runs == runs
 
 
 def test_operating_point_reads_its_own_setting():
