@@ -49,8 +49,9 @@ def transient(setting, grid):
                          f"sin(0 {sign * TONE:.6g} {line * grid:.9g} {TONES_ON:.6g})")
             previous[half] = node
 
+    # saving starts a few steps early, because the first saved point lands after tstart
     stop = WINDOW_START + 1 / grid
-    lines.append(bench.control(f"tran {STEP:.6g} {stop:.6g} {WINDOW_START:.6g}",
+    lines.append(bench.control(f"tran {STEP:.6g} {stop:.9g} {WINDOW_START - 10 * STEP:.6g}",
                                "write %RAW% v(outp) v(outn) v(inp) v(inn)"))
     return "\n".join(lines)
 

@@ -30,8 +30,9 @@ def run_corner(name, swing):
     bench.CORNERS[name] = CROSSINGS[name]
     context = bench.Context(folder=ROOT / "build" / "crossings" / name, corner=name)
     devices = stress.flatten([bench.TOP, context.netlist], swing.INSTANCE)
-    low_range, late, edge, stop = swing.ORDERS["order_all_on"]
-    found = swing.power_up(context, devices, "order_all_on", low_range, late, edge, stop)
+    found, rerun = swing.power_up(context, devices, "order_all_on", *swing.ORDERS["order_all_on"])
+    if rerun:
+        raise bench.BenchError(f"{name}: the power-up stalled and was run again")
     biquad = response.SettledBiquad(context)
     row = {"vce": found["vce"].value, "vlv": found["vlv"].value}
     for band, low in (("low", True), ("high", False)):

@@ -29,6 +29,13 @@ def main():
                     print(line)
                 print(f"{tag} = {point.q:.4g}")
                 damping.append(1 / point.q)
+
+                # Where the response is read from its peak, the fit's pole pair is held too,
+                # because the -3 dB Q of a pair near the F pole lies under the pair's own Q.
+                fit = point.reading.fit
+                if point.reading.from_peak and fit is not None:
+                    print(f"{tag}_fit = {fit.q:.4g}")
+                    damping.append(1 / fit.q)
     print(f"inv_q_min = {min(damping):.4g}")
     print(f"retries = {biquad.retries}")
     print(f"runs = {biquad.runs}")

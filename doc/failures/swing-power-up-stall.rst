@@ -3,7 +3,7 @@ Power-up stall in the swing bench
 
 At ff_cold the two power-up orders with the tuning pins open stopped with "timestep too small"
 at 0.51 us of the supply ramp (VDD 1.85 V), and the bench ran them again at a 0.5 ns step. Each
-rerun took about 60 s, and with the busy machine the bench passed its time limit.
+rerun took about 60 s, and on a busy machine the bench passed its time limit.
 
 The log names the f0 predistortion diode xpf.xd1 in every case. With the tuning pins open it
 carries only its 3.3 uA hold current. At that instant both common modes leave 0.2 V and reach
@@ -17,9 +17,28 @@ through at a 1 ns step (32 s), with trapezoidal integration (11 s) or with trtol
 - A stalled order is still run once more at 0.5 ns, and the bench prints the count as reruns,
   which a row holds to 0.
 
-The other cuts in the bench's work: one power-up a range at mid tuning steers every AC and HD3
-run (it was one a point), the Q search reads one AC run over an eight-point grid and refines
-with single runs, and the all-on orders stop at 3 us, since their peaks fall in the ramp.
+We also cut the bench's work in three places.
 
-Figures are from the schematic, swing bench runs outside the sign-off at ff_cold: 323 s and 26
-ngspice runs before, 149 s and 19 runs after, with the same peaks (VCE 1.241 V, lv 1.039 V).
+- One power-up a range, at mid tuning and mid Q control, steers every AC and HD3 run. It was one
+  power-up a point.
+- The Q search reads one AC run over an eight-point grid of the Q control and refines with
+  single runs between the grid points.
+- The all-on orders stop at 3 us, since their peaks fall in the ramp.
+
+Every corner now takes 124 to 149 s with 19 to 21 ngspice runs, no rerun and no retry, and the
+peaks are those of the first cut. The six orders stay, although the late-tune pair gives the
+same peaks twice (both fall in the ramp, before the late edge) and the all-on orders set no peak
+at these corners, because the offset loop and the F-pole work change the circuit under them.
+
+=======  ============  =========  ===========  ============================
+corner   VCE peak (V)  set by     lv peak (V)  set by
+=======  ============  =========  ===========  ============================
+tt       1.273         late bias  1.102        late bias
+ss_hot   1.301         late tune  1.257        late bias
+ss_cold  1.310         late bias  1.225        late bias and late bias slow
+ff_cold  1.241         late tune  1.039        late bias and late bias slow
+=======  ============  =========  ===========  ============================
+
+Figures are from the schematic, swing bench runs outside the sign-off (benches/swing.py with
+--corner, one other ngspice run beside it). At ff_cold the bench took 323 s and 26 ngspice runs
+before the change and 149 s and 19 runs after.
