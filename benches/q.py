@@ -7,7 +7,8 @@ from iguana import bench, qsearch, reading, response  # noqa: E402
 
 # f0 targets and the range that holds each near mid tuning
 TARGETS = (("q50", 50e6, True), ("q200", 200e6, False))
-F0_TOLERANCE = 0.01           # relative
+# The search aims at half the 1 % that a row allows on f0_miss_pct.
+F0_TOLERANCE = 0.005          # relative
 
 
 def main():
@@ -17,7 +18,7 @@ def main():
         for end, control in (("min", 1.0), ("max", -1.0)):
             setting = bench.Setting(q_control=control, low_range=low_range)
             point, reached = qsearch.ratio_for(biquad, setting, target, tolerance=F0_TOLERANCE,
-                                               low=0.1, high=0.9)
+                                               runs=9, low=0.1, high=0.9)
             miss = 100 * abs(point.f0 / target - 1)
 
             # the f0 target is the condition of every Q row, held by a row on f0_miss_pct

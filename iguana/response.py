@@ -13,7 +13,9 @@ class SettledBiquad:
     Nodesets from such a state steer the operating point onto the latched solution.
     """
 
-    def __init__(self, context, start=1e6, stop=3e9, points=40):
+    # The sweep starts at 100 kHz, because at ratio 0.1 in the low range the low-Q end of the Q
+    # control gives Q near 0.07 and a lower -3 dB edge near 0.6 MHz.
+    def __init__(self, context, start=1e5, stop=3e9, points=40):
         self.context = context
         self.start, self.stop, self.points = start, stop, points
         self.nodesets = {}

@@ -8,7 +8,7 @@ from iguana.fit import bandpass
 from iguana.reading import FIT_LIMIT, ReadingError, describe, read_biquad, read_peak
 
 # the AC sweep of the command benches
-SWEEP = np.logspace(6, math.log10(3e9), 140)
+SWEEP = np.logspace(5, math.log10(3e9), 180)
 
 
 def with_pole(f0, q, pole_ratio):
@@ -52,7 +52,7 @@ def test_low_q_biquad_keeps_its_fit(f0, q):
 
 
 @pytest.mark.parametrize("f0, q, pole_ratio", [(300e6, 2.0, 2.3), (600e6, 2.0, 2.3),
-                                               (100e6, 0.4, 2.3), (400e6, 3.0, 3.5)])
+                                               (100e6, 0.4, 2.3), (400e6, 3.0, 2.5)])
 def test_extra_pole_is_read_from_the_response(f0, q, pole_ratio):
     response = with_pole(f0, q, pole_ratio)
     peak, q_3db = true_peak(response, f0)
@@ -107,7 +107,7 @@ def test_missing_upper_edge_fails():
 
 
 def test_missing_lower_edge_fails():
-    response = with_pole(3e6, 0.3, 2.3)(SWEEP)
+    response = with_pole(3e5, 0.3, 2.3)(SWEEP)
     with pytest.raises(ReadingError, match="no lower -3 dB edge"):
         read_peak(SWEEP, response)
 
