@@ -18,6 +18,10 @@ class ReadingError(ValueError):
     pass
 
 
+class NarrowBandError(ReadingError):
+    """The -3 dB band falls between too few sweep points, so a finer sweep is needed."""
+
+
 @dataclass(frozen=True)
 class PeakReading:
     f0: float             # Hz, magnitude peak
@@ -97,7 +101,7 @@ def read_peak(frequency, response):
         raise ReadingError(f"no upper -3 dB edge below the sweep stop {frequency[-1]:.4g} Hz")
     first, last = int(below[-1]), top + 1 + int(above[0])
     if last - first - 1 < BAND_POINTS:
-        raise ReadingError(f"the -3 dB band holds {last - first - 1} sweep points, "
+        raise NarrowBandError(f"the -3 dB band holds {last - first - 1} sweep points, "
                            f"too few to read Q")
     low = math.exp(_edge(spline, axis, level, first + 1, first))
     high = math.exp(_edge(spline, axis, level, last - 1, last))
@@ -110,8 +114,20 @@ def read_peak(frequency, response):
     return PeakReading(f0=f0, q=q, gain=10 ** (peak_db / 20), low=low, high=high)
 
 
-def read_biquad(frequency, response, limit=FIT_LIMIT):
-    """f0, Q and gain from the biquad fit, or from the response where the fit misses by over limit."""
+def merge(frequency, response, detail):
+    """One sweep of two, sorted by frequency, the points of detail kept where both have one."""
+    frequency = np.concatenate([np.asarray(detail[0], dtype=float), frequency])
+    response = np.concatenate([np.asarray(detail[1], dtype=complex), response])
+    _, first = np.unique(frequency, return_index=True)
+    return frequency[first], response[first]
+
+
+def read_biquad(frequency, response, limit=FIT_LIMIT, detail=None):
+    """f0, Q and gain from the biquad fit, or from the response where the fit misses by over limit.
+
+    The fit always runs on the regular sweep. Detail, a finer sweep (frequency, response) around
+    the peak, joins it for the peak reading only.
+    """
     frequency, response = _check(frequency, response)
     try:
         fit = fit_bandpass(frequency, response, leakage=True)
@@ -121,6 +137,8 @@ def read_biquad(frequency, response, limit=FIT_LIMIT):
         failure = ""
         if fit.error <= limit:
             return Reading(fit.f0, fit.q, abs(fit.gain), fit.error, "fit", fit=fit)
+    if detail is not None:
+        frequency, response = _check(*merge(frequency, response, _check(*detail)))
     peak = read_peak(frequency, response)
     return Reading(peak.f0, peak.q, peak.gain, fit.error if fit else math.inf, "peak",
                    fit=fit, peak=peak, fit_failure=failure)

@@ -1,8 +1,13 @@
 from dataclasses import astuple, replace
 
+import numpy as np
+
 from . import bench
 from .qsearch import Point
-from .reading import ReadingError, read_biquad
+from .reading import NarrowBandError, ReadingError, merge, read_biquad
+
+
+DETAIL_POINTS = 1000           # a decade, so a band of Q = 100 holds four points
 
 
 class SettledBiquad:
@@ -73,7 +78,8 @@ class SettledBiquad:
         """Sweeps of setting at each Q control, all in one ngspice run.
 
         Returns the readable settings. The others are kept with their reason in unread, and
-        sweep() raises it for them.
+        sweep() raises it for them. A narrow peak gets no finer sweep here, because a grid point
+        with a narrow band lies far from a Q of a few.
         """
         wanted = [float(control) for control in controls
                   if astuple(replace(setting, q_control=float(control))) not in self.sweeps]
@@ -94,20 +100,40 @@ class SettledBiquad:
                 raise bench.BenchError(f"{len(plots)} AC plots for {len(wanted)} Q controls")
             for control, plot in zip(wanted, plots):
                 try:
-                    self._keep(replace(setting, q_control=control), plot)
+                    self._keep(replace(setting, q_control=control), plot, refine=False)
                 except ReadingError:
                     pass
         found = [replace(setting, q_control=float(control)) for control in controls]
         return [item for item in found if astuple(item) in self.sweeps]
 
-    def _keep(self, setting, plot):
+    def _keep(self, setting, plot, refine=True):
         frequency = plot.scale.real
         response = plot["v(outp)"] - plot["v(outn)"]
         try:
-            self.sweeps[astuple(setting)] = (frequency, response, read_biquad(frequency, response))
+            try:
+                reading = read_biquad(frequency, response)
+            except NarrowBandError:
+                if not refine:
+                    raise
+                detail = self._detail(setting, frequency, response)
+                reading = read_biquad(frequency, response, detail=detail)
+                frequency, response = merge(frequency, response, detail)
         except ReadingError as error:
             self.unread[astuple(setting)] = error
             raise
+        self.sweeps[astuple(setting)] = (frequency, response, reading)
+
+    def _detail(self, setting, frequency, response):
+        """A fine sweep over 20 % either side of the magnitude peak, for a narrow -3 dB band."""
+        peak = float(frequency[int(np.argmax(np.abs(response)))])
+        body = "\n".join([
+            bench.pins(setting), bench.dut(),
+            bench.input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+            bench.control(f"ac dec {DETAIL_POINTS} {peak / 1.2:.6g} {peak * 1.2:.6g}",
+                          "write %RAW% v(outp) v(outn)")])
+        plots, _ = self.run(f"ac_{self.context.runs}", f"peak detail {setting.label}", setting, body)
+        plot = plots[0]
+        return plot.scale.real, plot["v(outp)"] - plot["v(outn)"]
 
     def measure(self, setting):
         _, _, reading = self.sweep(setting)

@@ -22,12 +22,14 @@ def f0_of(ratio):
 class FakeContext:
     """Stands in for ngspice with an ideal biquad whose f0 follows the ratio and Q the Q control."""
 
-    def __init__(self, failures=0, drop=None, pole=None):
+    def __init__(self, failures=0, drop=None, pole=None, sharp=1.0, delay=0.0):
         self.runs = 0
         self.retries = 0
         self.failures = failures
         self.drop = drop
         self.pole = pole      # Hz of an extra real pole after the biquad
+        self.sharp = sharp    # factor on Q
+        self.delay = delay    # s, excess phase that no biquad fit can follow
         self.settled = []
 
     def run(self, name, title, body):
@@ -44,13 +46,18 @@ class FakeContext:
             return [self.operating_point(ratio, control)], ""
         altered = [float(value) / bench.IQ - 1
                    for value in re.findall(r"^alter iqp dc = (\S+)$", body, re.M)]
-        return [self.response(ratio, item) for item in altered or [control]], ""
+        points, start, stop = (float(value) for value in
+                               re.search(r"^ac dec (\S+) (\S+) (\S+)$", body, re.M).groups())
+        frequency = np.logspace(math.log10(start), math.log10(stop),
+                                int(round(points * math.log10(stop / start))) + 1)
+        return [self.response(frequency, ratio, item) for item in altered or [control]], ""
 
-    def response(self, ratio, control):
-        frequency = np.logspace(6, math.log10(3e9), 140)
-        response = bandpass(frequency, f0_of(ratio), q_of(control), q_of(control))
+    def response(self, frequency, ratio, control):
+        q = self.sharp * q_of(control)
+        response = bandpass(frequency, f0_of(ratio), q, q)
         if self.pole:
             response = response / (1 + 1j * frequency / self.pole)
+        response = response * np.exp(-2j * np.pi * frequency * self.delay)
         plot = Plot("fake", "", "AC Analysis", "complex")
         plot.vectors = {"frequency": frequency.astype(complex),
                         "v(outp)": response / 2, "v(outn)": -response / 2}
@@ -131,6 +138,28 @@ def test_extra_pole_is_read_from_the_peak():
 
     # the fit alone would read f0 several per cent under the peak
     assert point.reading.fit.f0 < 0.98 * point.f0
+
+
+def test_narrow_peak_gets_a_finer_sweep():
+    biquad = SettledBiquad(FakeContext(pole=1.2e9, sharp=8.0, delay=0.3e-9))
+    setting = bench.Setting(ratio=0.9, q_control=-0.95)
+    point = biquad.measure(setting)
+    assert point.reading.source == "peak"
+    assert biquad.runs == 3
+
+    # the pair's own Q is near 20, and the reading must match the response itself
+    frequency = np.logspace(8, 9.3, 200001)
+    response = bandpass(frequency, f0_of(0.9), 8.0 * q_of(-0.95), 1.0) / (1 + 1j * frequency / 1.2e9)
+    response = response * np.exp(-2j * np.pi * frequency * 0.3e-9)
+    magnitude = np.abs(response)
+    top = int(np.argmax(magnitude))
+    inside = frequency[magnitude >= magnitude[top] / math.sqrt(2)]
+    assert point.f0 == pytest.approx(frequency[top], rel=1e-3)
+    assert point.q == pytest.approx(frequency[top] / (inside[-1] - inside[0]), rel=5e-3)
+
+    frequency, response, _ = biquad.sweep(setting)
+    assert np.all(np.diff(frequency) > 0)
+    assert biquad.runs == 3
 
 
 def test_batch_sweeps_match_single_runs():
