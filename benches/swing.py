@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import math
 import os
 import sys
 import time
