@@ -27,11 +27,10 @@ Rsn inn cmi 50
 Cop outp 0 200f
 Con outn 0 200f
 
-* 2 ns step limit: both common modes come up in about 20 ns in the ramp, and at 5 ns the f0
-* predistortion diode xpf.xd1 stalled ngspice there at ff_cold once a CMFB latched
+* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold
 .control
 set num_threads=1
-tran 10n 12u 0 2n
+tran 10n 12u 0 5n
 
 * CM ERRORS
 * X1 and X2 against vcm, and vcm against its own level at the end of the ramp window
@@ -47,8 +46,8 @@ let error_ramp = (error + drift + abs(error - drift))/2
 * SETTLING
 * Each flag is forced low just before its window ends, so the last falling edge always exists and
 * a loop that never settles reads the whole window. From the ramp nothing is forced high, because
-* vcm starts 1 V away from its level. A range change is forced high at its own instant only, so a
-* kick that stays inside the band reads one time step.
+* vcm starts at 0 V, far from its level. A range change is forced high at its own instant only, so
+* a kick that stays inside the band reads one time step.
 let flag_ramp = (error_ramp gt 0.03) and (time lt 4.99u)
 let flag_open = ((error gt 0.03) or (time le 5u)) and (time lt 8.49u)
 let flag_close = ((error gt 0.03) or (time le 8.5u)) and (time lt 11.99u)

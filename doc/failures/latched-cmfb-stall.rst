@@ -20,10 +20,10 @@ Attempts on the deck numerics at ss_hot with the fast pair swapped:
 - trtol = 1 (at ff_cold): no stall within 5 minutes of run time, and no end either, far too slow
   for a fault that runs at every corner
 
-The deck now takes 2 ns steps, because the clean circuit brings both common modes up within
-about 20 ns in the ramp and a latched loop swings faster still. The planted fault is a swapped
-gate pair on the slow path, which latches without the relaxation and is caught at every corner
-on settle_us and the CM error figures. The swapped fast pair stays a listed fault that the deck
-cannot yet judge.
+None of these is a fix, so the deck keeps its 5 ns step limit. The planted fault is instead a
+swapped gate pair on the slow path. That loop latches without the relaxation, runs through at
+every corner and fails the startup row on settle_us (4.99 us, the whole window) and on the CM
+error figures (80 to 120 mV). The swapped fast pair stays a listed fault that the deck cannot
+judge yet.
 
 Figures are from the schematic, startup deck runs with signoff sim on patched copies.
