@@ -10,6 +10,7 @@ from iguana.response import SettledBiquad  # noqa: E402
 from iguana.spectrum import SpectrumError, tone_amplitudes  # noqa: E402
 
 MID_RATIO = 0.5
+Q_TOLERANCE = 0.05            # half what a row allows on q_at_tran
 
 # TONES
 # The f0 tone is the 32nd line of a grid and its neighbours the 11th and 97th, so all three fit
@@ -61,11 +62,12 @@ def main():
     biquad = SettledBiquad(context)
 
     # Q = 2 AT MID TUNING
-    point, reached = qsearch.q_for(biquad, bench.Setting(ratio=MID_RATIO, low_range=False))
+    point, reached = qsearch.q_for(biquad, bench.Setting(ratio=MID_RATIO, low_range=False),
+                                   tolerance=Q_TOLERANCE, runs=9)
     print(f"q_at_tran = {point.q:.4g}")
     print(f"u_at_tran = {point.setting.q_control:.4g}")
     if not reached:
-        print(f"note: Q = 2 +- 0.1 not reached, closest Q = {point.q:.3g}")
+        print(f"note: Q = 2 +- {Q_TOLERANCE:g} not reached, closest Q = {point.q:.3g}")
     for line in reading.describe(point.reading, "tran"):
         print(line)
     print(f"f0_mhz = {point.f0 / 1e6:.5g}")

@@ -5,6 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from iguana import bench, qsearch, reading, response  # noqa: E402
 
+# The search aims at half the +-0.1 that a row allows on q_at_f0.
+Q_TOLERANCE = 0.05
+
 
 def main():
     context = bench.Context()
@@ -13,7 +16,7 @@ def main():
     for band, low_range in (("low", True), ("high", False)):
         for label, ratio in (("r01", 0.1), ("r09", 0.9)):
             setting = bench.Setting(ratio=ratio, low_range=low_range)
-            point, reached = qsearch.q_for(biquad, setting)
+            point, reached = qsearch.q_for(biquad, setting, tolerance=Q_TOLERANCE, runs=9)
             tag = f"{band}_{label}"
             controls.append(abs(point.setting.q_control))
 
@@ -23,7 +26,8 @@ def main():
             print(f"q_at_f0_{tag} = {point.q:.4g}")
             print(f"u_at_f0_{tag} = {point.setting.q_control:.4g}")
             if not reached:
-                print(f"note: Q = 2 +- 0.1 not reached at {tag}, f0 taken at Q = {point.q:.3g}")
+                print(f"note: Q = 2 +- {Q_TOLERANCE:g} not reached at {tag}, "
+                      f"f0 taken at Q = {point.q:.3g}")
             for line in reading.describe(point.reading, f"f0_{tag}"):
                 print(line)
             print(f"f0_{tag}_mhz = {point.f0 / 1e6:.5g}")

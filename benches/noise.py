@@ -13,6 +13,7 @@ from iguana.selectivity import magnitude_at  # noqa: E402
 
 TARGET_HZ = 200e6
 F0_TOLERANCE = 0.02           # relative
+Q_TOLERANCE = 0.05
 START_RATIO = 0.3
 MID_RATIO = 0.5
 ROUNDS = 3
@@ -63,13 +64,13 @@ def check_resistors(context):
 def tune(biquad):
     """High range near f0 = 200 MHz with Q near 2, alternating ratio and Q control searches."""
     setting = bench.Setting(ratio=START_RATIO, low_range=False)
-    point, q_reached = qsearch.q_for(biquad, setting)
+    point, q_reached = qsearch.q_for(biquad, setting, tolerance=Q_TOLERANCE, runs=9)
     for _ in range(ROUNDS):
         if abs(point.f0 / TARGET_HZ - 1) <= F0_TOLERANCE:
             break
         found, _ = qsearch.ratio_for(biquad, point.setting, TARGET_HZ, tolerance=F0_TOLERANCE,
                                      low=0.1, high=0.9)
-        point, q_reached = qsearch.q_for(biquad, found.setting)
+        point, q_reached = qsearch.q_for(biquad, found.setting, tolerance=Q_TOLERANCE, runs=9)
     return point, q_reached, abs(point.f0 / TARGET_HZ - 1) <= F0_TOLERANCE
 
 
@@ -115,7 +116,7 @@ def main():
     biquad.settle(bench.Setting(ratio=MID_RATIO, low_range=False))
     point, q_reached, f0_reached = tune(biquad)
     if not q_reached:
-        print(f"note: Q = 2 +- 0.1 not reached, closest Q = {point.q:.3g}")
+        print(f"note: Q = 2 +- {Q_TOLERANCE:g} not reached, closest Q = {point.q:.3g}")
     if not f0_reached:
         print(f"note: f0 = 200 MHz +- 2 % not reached, closest f0 = {point.f0 / 1e6:.4g} MHz")
     for line in reading.describe(point.reading, "noise"):
