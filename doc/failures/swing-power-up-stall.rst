@@ -25,10 +25,11 @@ We also cut the bench's work in three places.
   single runs between the grid points.
 - The all-on orders stop at 3 us, since their peaks fall in the ramp.
 
-Every corner now takes 124 to 149 s with 19 to 21 ngspice runs, no rerun and no retry, and the
-peaks are those of the first cut. The six orders stay, although the late-tune pair gives the
-same peaks twice (both fall in the ramp, before the late edge) and the all-on orders set no peak
-at these corners, because the offset loop and the F-pole work change the circuit under them.
+Every corner now takes 138 to 166 s in `signoff sim` with 19 or 20 ngspice runs, no rerun and
+no retry, on the shared machine at a load of about 4, and the peaks are those of the first cut.
+The six orders stay, although the late-tune pair gives the same peaks twice (both fall in the
+ramp, before the late edge) and the all-on orders set no peak at these corners, because the
+offset loop and the F-pole work change the circuit under them.
 
 =======  ============  =========  ===========  ============================
 corner   VCE peak (V)  set by     lv peak (V)  set by
@@ -39,6 +40,6 @@ ss_cold  1.310         late bias  1.225        late bias and late bias slow
 ff_cold  1.241         late tune  1.039        late bias and late bias slow
 =======  ============  =========  ===========  ============================
 
-Figures are from the schematic, swing bench runs outside the sign-off (benches/swing.py with
---corner, one other ngspice run beside it). At ff_cold the bench took 323 s and 26 ngspice runs
-before the change and 149 s and 19 runs after.
+Figures are from the schematic. The times and peaks are from `signoff sim` of the swing bench at
+each corner. The time before the change (323 s and 26 ngspice runs at ff_cold) is from
+benches/swing.py run alone outside the sign-off.
