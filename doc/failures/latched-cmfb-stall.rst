@@ -23,7 +23,7 @@ Attempts on the deck numerics at ss_hot with the fast pair swapped:
 None of these is a fix, so the deck keeps its 5 ns step limit. The planted fault is instead a
 swapped gate pair on the slow path. That loop latches without the relaxation, runs through at
 every corner and fails the startup row on settle_us (4.99 us, the whole window) and on the CM
-error figures (80 to 120 mV). The swapped fast pair stays a listed fault that the deck cannot
-judge yet.
+error figures (80 to 250 mV at the end of the run). The swapped fast pair stays a listed fault
+that the deck cannot judge yet.
 
 Figures are from the schematic, startup deck runs with signoff sim on patched copies.
