@@ -6,13 +6,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, reading  # noqa: E402
 from iguana.noise import remove_source, resistor_noise_ratio, thermal_density  # noqa: E402
 from iguana.response import SettledBiquad  # noqa: E402
 from iguana.selectivity import magnitude_at  # noqa: E402
 
 TARGET_HZ = 200e6
 F0_TOLERANCE = 0.02           # relative
+Q_TOLERANCE = 0.05
 START_RATIO = 0.3
 MID_RATIO = 0.5
 ROUNDS = 3
@@ -63,13 +64,13 @@ def check_resistors(context):
 def tune(biquad):
     """High range near f0 = 200 MHz with Q near 2, alternating ratio and Q control searches."""
     setting = bench.Setting(ratio=START_RATIO, low_range=False)
-    point, q_reached = qsearch.q_for(biquad, setting)
+    point, q_reached = qsearch.q_for(biquad, setting, tolerance=Q_TOLERANCE, runs=9)
     for _ in range(ROUNDS):
         if abs(point.f0 / TARGET_HZ - 1) <= F0_TOLERANCE:
             break
         found, _ = qsearch.ratio_for(biquad, point.setting, TARGET_HZ, tolerance=F0_TOLERANCE,
                                      low=0.1, high=0.9)
-        point, q_reached = qsearch.q_for(biquad, found.setting)
+        point, q_reached = qsearch.q_for(biquad, found.setting, tolerance=Q_TOLERANCE, runs=9)
     return point, q_reached, abs(point.f0 / TARGET_HZ - 1) <= F0_TOLERANCE
 
 
@@ -115,10 +116,13 @@ def main():
     biquad.settle(bench.Setting(ratio=MID_RATIO, low_range=False))
     point, q_reached, f0_reached = tune(biquad)
     if not q_reached:
-        print(f"note: Q = 2 +- 0.1 not reached, closest Q = {point.q:.3g}")
+        print(f"note: Q = 2 +- {Q_TOLERANCE:g} not reached, closest Q = {point.q:.3g}")
     if not f0_reached:
         print(f"note: f0 = 200 MHz +- 2 % not reached, closest f0 = {point.f0 / 1e6:.4g} MHz")
+    for line in reading.describe(point.reading, "noise"):
+        print(line)
     print(f"f0_mhz = {point.f0 / 1e6:.5g}")
+    print(f"f0_miss_pct = {100 * abs(point.f0 / TARGET_HZ - 1):.3g}")
     print(f"q = {point.q:.4g}")
     print(f"x = {point.setting.ratio:.4g}")
     print(f"u = {point.setting.q_control:.4g}")
@@ -128,6 +132,7 @@ def main():
     print(f"gain_200mhz = {gain:.4g}")
     print(f"vn_in_nv = {referred * 1e9:.4g}")
     print(f"vn_dut_nv = {remove_source(referred, source) * 1e9:.4g}")
+    print(f"retries = {context.retries}")
     print(f"runs = {context.runs}")
 
 
