@@ -1,5 +1,5 @@
 * gm_cell: current-steering BiCMOS transconductor, i(outp) = -(gm1/2) x v(inp,inn)
-.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vpl vpc vcasp vcasn vnb vnc vdd vss
+.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vplp vpln vpc vcasp vcasn vnb vnc vdd vss
 
 * INPUT PAIR
 * sources at signal ground for a linear V-I, 150 uA each at the vref_x gate level
@@ -40,8 +40,8 @@ XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 * fixed 50 uA and a CMFB-controlled 50 uA against the 100 uA sink, so a dead loop leaves X low.
 * The controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
 * times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12.
-XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
-XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
+XMF1 tp vplp vdd vdd sg13_lv_pmos w=2.3u l=0.18u
+XMF2 tn vpln vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F

@@ -10,15 +10,22 @@ Xpq iqp iqn vcq1 vcq2 vdd vdd eref vnh vdd vss predist
 * gm12 and gmi have crossed inputs for the signs of the state equations. The X2 loop moves the
 * controlled sources of all four cells on X2, because with gm22 left on a fixed level the current
 * that X2's loop cannot move exceeds the sinks at the typical and fast corners.
-Xgmi inn inp x2p x2n vcf1 vcf2 vcm2 vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm21 x1p x1n x2p x2n vcf1 vcf2 vcm2 vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm22a x2p x2n x2p x2n vcq1 vcq2 vcm2 vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm22b x2p x2n x2p x2n vcq1 vcq2 vcm2 vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgmi inn inp x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vof1p vof1n vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm21 x1p x1n x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm22a x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm22b x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
 
 * COMMON-MODE LOOPS
 Xcmfb1 x1p x1n vcm vcm1 ibias vdd vss gm_cmfb
 Xcmfb2 x2p x2n vcm vcm2 ibias vdd vss gm_cmfb
+
+* OFFSET LOOPS
+* X1 carries the offset current on X2 over Gm21 and X2 the one on X1 over Gm12, both large at low
+* ratio. Each loop senses one node and trims the fixed fold sources on the other. The X2 loop
+* senses across, because gm12 has crossed inputs.
+Xofs1 x1p x1n vof2p vof2n ibias vnh vdd vss offset_loop wsense=1.28u wtail=2.4u wfix=0.24u lab=4u cint=36u
+Xofs2 x2n x2p vof1p vof1n ibias vnh vdd vss offset_loop wsense=0.32u wtail=2.4u wfix=0.24u lab=4u cint=40u
 
 * CAPACITORS
 Xcb1 x1p x1n range vdd vss capbank cfix=8.2u csw=16.4u
