@@ -7,23 +7,31 @@ from iguana import bench, qsearch  # noqa: E402
 from iguana.response import SettledBiquad  # noqa: E402
 from iguana.selectivity import selectivity_db  # noqa: E402
 
-MID_RATIO = 0.5
+RATIOS = (0.5, 0.1, 0.9)
 
 
 def main():
     context = bench.Context()
-    biquad = SettledBiquad(context)
     for band, low_range in (("low", True), ("high", False)):
-        setting = bench.Setting(ratio=MID_RATIO, low_range=low_range)
-        point, reached = qsearch.q_for(biquad, setting)
-        if not reached:
-            print(f"note: Q = 2 +- 0.1 not reached in the {band} range, closest Q = {point.q:.3g}")
-        frequency, response, fit = biquad.sweep(point.setting)
-        print(f"f0_{band}_mhz = {fit.f0 / 1e6:.5g}")
-        print(f"q_{band} = {fit.q:.4g}")
-        print(f"u_{band} = {point.setting.q_control:.4g}")
-        print(f"sel_db = {selectivity_db(frequency, response, fit.f0):.4g}")
-    print(f"runs = {biquad.runs}")
+        # One power-up a range, at mid tuning, steers every operating point of the range.
+        biquad = SettledBiquad(context)
+        for ratio in RATIOS:
+            label = f"{band}_r{round(ratio * 10):02d}"
+            setting = bench.Setting(ratio=ratio, low_range=low_range)
+            point, reached = qsearch.q_for(biquad, setting)
+            if not reached:
+                print(f"note: Q = 2 +- 0.1 not reached at {label}, closest Q = {point.q:.3g}")
+            frequency, response, fit = biquad.sweep(point.setting)
+            selectivity = selectivity_db(frequency, response, fit.f0)
+            control = point.setting.q_control
+            print(f"f0_{label}_mhz = {fit.f0 / 1e6:.5g}")
+            print(f"q_{label} = {fit.q:.4g}")
+            print(f"u_{label} = {control:.4g}")
+            print(f"sel_{label}_db = {selectivity:.4g}")
+            print(f"sel_db = {selectivity:.4g}")
+            print(f"u_q2_abs = {abs(control):.4g}")
+            sys.stdout.flush()
+    print(f"runs = {context.runs}")
 
 
 if __name__ == "__main__":

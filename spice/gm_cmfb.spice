@@ -50,4 +50,9 @@ XNS vcmfb ci vss vss sg13_hv_nmos w=6u l=1u
 * OUTPUT
 * the diode that the controlled fold sources mirror one to one
 XPO vcmfb vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
+
+* ESTIMATED LOADS
+* n-well under the sense resistors to substrate, taken at zero bias: about 29 x 50 um (20 pieces
+* at 1.3 um pitch, 1.5 um enclosure), 1450 um2 at 70 aF/um2 and 158 um of edge at 0.45 fF/um
+CWS sense vss 170f
 .ends gm_cmfb

@@ -1,22 +1,28 @@
 * offset_loop: slow integrator from the X1 differential level to the fixed fold sources on X2
-.subckt offset_loop x1p x1n vofp vofn vpb vnh vdd vss wsense=1.28u wtail=1.2u wfix=1.44u lab=9u cint=36u
+.subckt offset_loop x1p x1n vofp vofn vpb vnh vdd vss wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
 
 * SENSE
 * Degenerated hv PMOS pair on X1, each device in its own well on its source, so the gate
 * capacitance is bootstrapped and X1 sees only a few fF. The degeneration keeps the
 * integrator gain low and its input range wide.
-XT t vpb vdd vdd sg13_hv_pmos w={wsense} l=1u                ; 3.1 uA a um
-XRS1A t r1 t rhigh w=0.5u l=44u                             ; 260 kohm a side over one well on t
-XRS1B r1 s1 t rhigh w=0.5u l=44u
-XRS2A t r2 t rhigh w=0.5u l=44u
-XRS2B r2 s2 t rhigh w=0.5u l=44u
+XT t vpb vdd vdd sg13_hv_pmos w={wsense} l={lsense}
+XRS1A t r1a t rhigh w=1u l=44u                               ; 310 kohm a side over one well on t
+XRS1B r1a r1b t rhigh w=1u l=44u
+XRS1C r1b r1c t rhigh w=1u l=44u
+XRS1D r1c r1d t rhigh w=1u l=44u
+XRS1E r1d s1 t rhigh w=1u l=44u
+XRS2A t r2a t rhigh w=1u l=44u
+XRS2B r2a r2b t rhigh w=1u l=44u
+XRS2C r2b r2c t rhigh w=1u l=44u
+XRS2D r2c r2d t rhigh w=1u l=44u
+XRS2E r2d s2 t rhigh w=1u l=44u
 XS1 dd x1n s1 s1 sg13_hv_pmos w=2u l=8u
 XS2 ci x1p s2 s2 sg13_hv_pmos w=2u l=8u
 
 * INTEGRATOR
 * long mirror, because its mismatch refers to X1 through the low gm of the degenerated pair
-XND dd dd vss vss sg13_hv_nmos w=2u l=20u
-XNC ci dd vss vss sg13_hv_nmos w=2u l=20u
+XND dd dd vss vss sg13_hv_nmos w=4u l=40u
+XNC ci dd vss vss sg13_hv_nmos w=4u l=40u
 XCI ci rf cap_cmim w={cint} l={cint}                          ; on rf, so the power-up starts with the steering balanced
 
 * CLAMP
