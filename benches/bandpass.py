@@ -7,15 +7,20 @@ from iguana import bench, qsearch  # noqa: E402
 from iguana.response import SettledBiquad  # noqa: E402
 from iguana.selectivity import selectivity_db  # noqa: E402
 
-RATIOS = (0.5, 0.1, 0.9)
+# Ratio 0.1 comes last, because under mismatch its response can lose the bandpass shape and
+# end the run before the other points are printed.
+RATIOS = (0.5, 0.9, 0.1)
+RANGES = (("low", True), ("high", False))
 
 
 def main():
     context = bench.Context()
-    for band, low_range in (("low", True), ("high", False)):
-        # One power-up a range, at mid tuning, steers every operating point of the range.
-        biquad = SettledBiquad(context)
-        for ratio in RATIOS:
+
+    # One power-up a range, at mid tuning, steers every operating point of the range.
+    biquads = {band: SettledBiquad(context) for band, _ in RANGES}
+    for ratio in RATIOS:
+        for band, low_range in RANGES:
+            biquad = biquads[band]
             label = f"{band}_r{round(ratio * 10):02d}"
             setting = bench.Setting(ratio=ratio, low_range=low_range)
             point, reached = qsearch.q_for(biquad, setting)

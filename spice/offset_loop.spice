@@ -21,9 +21,10 @@ XS2 ci x1p s2 s2 sg13_hv_pmos w=2u l=8u
 
 * INTEGRATOR
 * long mirror, because its mismatch refers to X1 through the low gm of the degenerated pair
-XND dd dd vss vss sg13_hv_nmos w=4u l=40u
-XNC ci dd vss vss sg13_hv_nmos w=4u l=40u
+XND dd dd vss vss sg13_hv_nmos w=2u l=20u
+XNC ci dd vss vss sg13_hv_nmos w=2u l=20u
 XCI ci rf cap_cmim w={cint} l={cint}                          ; on rf, so the power-up starts with the steering balanced
+XCK ci vss cap_cmim w=8u l=8u                               ; matches the mirror gates on dd, whose charge would kick ci at power-up
 
 * CLAMP
 * Keeps ci within a threshold of rf, just past full steering. Without it ci winds up while the
