@@ -37,12 +37,14 @@ XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 
 * FOLD SOURCES
-* fixed 50 uA and a CMFB-controlled 50 uA against the 100 uA sink, so a dead loop leaves X low.
-* The controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
-* times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12.
-XMF1 tp vplp vdd vdd sg13_lv_pmos w=2.3u l=0.18u
+* A fixed and a CMFB-controlled source against the 100 uA sink, so a dead loop leaves X low. The
+* controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
+* times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12. The fixed
+* sources take their gates from the offset loop of the other X node (vplp, vpln), which moves
+* them apart by up to 60 uA. At tt, mid tuning, without mismatch all four sit in saturation.
+XMF1 tp vplp vdd vdd sg13_lv_pmos w=2.3u l=0.18u               ; 33 uA
 XMF2 tn vpln vdd vdd sg13_lv_pmos w=2.3u l=0.18u
-XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
+XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u                ; 44 uA
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
 XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4

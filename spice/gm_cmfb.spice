@@ -3,29 +3,28 @@
 
 * SENSE
 * Each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all. The pieces lie
-* over an n-well tied to vref, because with the substrate as body the resistor model passes its
-* vmax and the power-up transient stalls at 85 C. On sense, the well junction (CWS) cut the X1
-* loop margin to 60 deg at tt and stalled the power-up at three corners.
-XRA1 xp ra1 vref rhigh w=0.5u l=44u
-XRA2 ra1 ra2 vref rhigh w=0.5u l=44u
-XRA3 ra2 ra3 vref rhigh w=0.5u l=44u
-XRA4 ra3 ra4 vref rhigh w=0.5u l=44u
-XRA5 ra4 ra5 vref rhigh w=0.5u l=44u
-XRA6 ra5 ra6 vref rhigh w=0.5u l=44u
-XRA7 ra6 ra7 vref rhigh w=0.5u l=44u
-XRA8 ra7 ra8 vref rhigh w=0.5u l=44u
-XRA9 ra8 ra9 vref rhigh w=0.5u l=44u
-XRA10 ra9 sense vref rhigh w=0.5u l=44u
-XRB1 xn rb1 vref rhigh w=0.5u l=44u
-XRB2 rb1 rb2 vref rhigh w=0.5u l=44u
-XRB3 rb2 rb3 vref rhigh w=0.5u l=44u
-XRB4 rb3 rb4 vref rhigh w=0.5u l=44u
-XRB5 rb4 rb5 vref rhigh w=0.5u l=44u
-XRB6 rb5 rb6 vref rhigh w=0.5u l=44u
-XRB7 rb6 rb7 vref rhigh w=0.5u l=44u
-XRB8 rb7 rb8 vref rhigh w=0.5u l=44u
-XRB9 rb8 rb9 vref rhigh w=0.5u l=44u
-XRB10 rb9 sense vref rhigh w=0.5u l=44u
+* over an n-well tied to sense, because with the substrate as body the resistor model passes its
+* vmax and the power-up transient stalls at 85 C.
+XRA1 xp ra1 sense rhigh w=0.5u l=44u
+XRA2 ra1 ra2 sense rhigh w=0.5u l=44u
+XRA3 ra2 ra3 sense rhigh w=0.5u l=44u
+XRA4 ra3 ra4 sense rhigh w=0.5u l=44u
+XRA5 ra4 ra5 sense rhigh w=0.5u l=44u
+XRA6 ra5 ra6 sense rhigh w=0.5u l=44u
+XRA7 ra6 ra7 sense rhigh w=0.5u l=44u
+XRA8 ra7 ra8 sense rhigh w=0.5u l=44u
+XRA9 ra8 ra9 sense rhigh w=0.5u l=44u
+XRA10 ra9 sense sense rhigh w=0.5u l=44u
+XRB1 xn rb1 sense rhigh w=0.5u l=44u
+XRB2 rb1 rb2 sense rhigh w=0.5u l=44u
+XRB3 rb2 rb3 sense rhigh w=0.5u l=44u
+XRB4 rb3 rb4 sense rhigh w=0.5u l=44u
+XRB5 rb4 rb5 sense rhigh w=0.5u l=44u
+XRB6 rb5 rb6 sense rhigh w=0.5u l=44u
+XRB7 rb6 rb7 sense rhigh w=0.5u l=44u
+XRB8 rb7 rb8 sense rhigh w=0.5u l=44u
+XRB9 rb8 rb9 sense rhigh w=0.5u l=44u
+XRB10 rb9 sense sense rhigh w=0.5u l=44u
 XCA xp sense cap_cmim w=3u l=3u                              ; bypass keeps the sense wideband
 XCB xn sense cap_cmim w=3u l=3u
 
@@ -51,9 +50,4 @@ XNS vcmfb ci vss vss sg13_hv_nmos w=6u l=1u
 * OUTPUT
 * the diode that the controlled fold sources mirror one to one
 XPO vcmfb vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
-
-* ESTIMATED LOADS
-* n-well under the sense resistors to substrate, taken at zero bias: about 29 x 50 um (20 pieces
-* at 1.3 um pitch, 1.5 um enclosure), 1450 um2 at 70 aF/um2 and 158 um of edge at 0.45 fF/um
-CWS vref vss 170f
 .ends gm_cmfb

@@ -1,21 +1,29 @@
 CMFB sense well junction
 ========================
 
-The sense resistors of gm_cmfb lie over one n-well. Its junction to the substrate is about 170 fF at
-zero bias (some 29 x 50 um of well for 20 pieces at 1.3 um pitch with 1.5 um enclosure, 70 aF/um2
-of area and 0.45 fF/um of edge from the kit's n-well junction data), against 27 fF of bypass from
-X to sense.
+The sense resistors of gm_cmfb lie over one n-well tied to sense. Its junction to the substrate is
+about 170 fF at zero bias (some 29 x 50 um of well for 20 pieces at 1.3 um pitch with 1.5 um
+enclosure, 70 aF/um2 of area and 0.45 fF/um of edge from the kit's n-well junction data), against
+27 fF of bypass from X to sense. The schematic does not carry it yet.
 
-With the well on sense, as first drawn, the load sits on the sense node itself. The capacitive
-divider of bypass and junction leaves the common-mode sense about 14 % of its gain above a few MHz.
-The X1 loop's unity-gain frequency fell from 114 to 29 MHz at tt and its phase margin from 77 to
-60 degrees, and the power-up transients of the cmfb bench stalled with 'timestep too small' at
-ss_hot, ss_cold and ff_cold (at the predistortion diode and at the CMFB slow-path tail).
+With 170 fF from sense to ground, the capacitive divider of bypass and junction leaves the
+common-mode sense about 14 % of its gain above a few MHz. The X1 loop's unity-gain frequency fell
+from 114 to 29 MHz at tt and its least phase margin from 77 to 60 degrees. The power-up transients
+of the cmfb and startup benches stalled with 'timestep too small' at ss_hot, ss_cold and ff_cold,
+at the predistortion diode and at the CMFB slow-path tail.
 
-The well is now tied to vref, which sits at the same DC level as sense, so the model stays within
-its limits and the junction hangs on the low-impedance reference. The resistors' own capacitance
-to the well then goes to an AC ground. The cmfb bench runs again, with a least margin of 60.9
-degrees at tt and 59.7 degrees at ss_hot (55 required).
+With the well tied to vref instead (the same DC level, so the resistor model stays within its
+limits) and the junction on vref, the least margin was 60.9 degrees at tt, 59.7 at ss_hot and 51.1
+at ff_cold, and the power-ups still stalled at ss_cold (cmfb, startup) and ff_cold (startup). The
+resistors' own capacitance to the well then goes to an AC ground, which costs the margin.
 
-Figures are from the schematic: the cmfb bench with signoff sim at the corners named, with the
-offset loops in place, without the load, with it on sense and with it on vref.
+Both variants were taken out again. What we expect to work is a fast path that does not rely on
+the bypass alone, for example a larger bypass taken from a replica of the X common mode, together
+with the well on vref. Tying the well to vref also changes the context lines of the planted CMFB
+fault, whose patch then has to be regenerated.
+
+A 120 fF estimate for the well of the offset loop's sense resistors on its tail node stalled the
+power-up at ff_cold in the same way and was taken out as well.
+
+Figures are from the schematic: the cmfb, startup and offset_loop benches with signoff sim at the
+corners named, with the offset loops in place.

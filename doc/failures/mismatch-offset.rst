@@ -50,3 +50,78 @@ instead of 7.5 um left Q = 36 at ff_cold and 2.7 at 200 MHz, ss_cold. The F pole
 before the larger quad can stay.
 
 Figures are from the schematic: the bandpass bench in the whole sign-off run of the README table, and power-up runs of the whole biquad at tt with the kit's mismatch sections for the table and the attempt.
+
+Offset loops
+------------
+
+Each X node now has a slow loop of its own (block offset_loop). At DC the loop of the biquad holds
+X2 at the offset current of X1's node over Gm12 and X1 at that of X2's node over Gm21, both
+proportional to 1/x. So Xofs1 senses X1 and trims the fixed fold sources (XMF) of the four cells
+on X2, and Xofs2 senses X2 across (gm12 has crossed inputs) and trims those of gm12. Each loop has
+a degenerated hv PMOS pair on its node (bootstrapped, some 5 fF a side), a mirror integrator on a
+MIM capacitor tied to a reference rf, and a level-shifted hv NMOS pair that steers two 30 uA tails
+between two lv PMOS diodes. The diodes replace vpl on the XMF gates, with 3 uA fixed and one tail
+each, so the fold sources keep their 33 uA. Full steering moves 60 uA between the sides of every
+trimmed cell, which is 240 uA of differential current at X2 and 60 uA at X1.
+
+Attempt 2 (not kept). One loop on X1 with 10 uA tails. At ratio 0.1, seeds 2, 3 and 5 ran out of
+range with X1 up to 1.4 V off, and where X1 held, X2 sat up to 0.33 V off.
+
+Attempt 3 (not kept). Both loops with their capacitors on ground. Some samples relaxed rail to rail
+after power-up, see the note on the offset loops relaxing.
+
+Attempt 4 (kept). Capacitors on rf, clamps, smaller mirror. The offset bench (signoff sim offset,
+tt, 16 samples, high range, Q control 0, operating points from a power-up at mid tuning) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 16 samples
+     - ratio 0.1
+     - ratio 0.5
+     - ratio 0.9
+   * - X1 offset (mV)
+     - -4.97 to 10.14
+     - -4.80 to 10.29
+     - -4.62 to 10.69
+   * - X2 offset (mV)
+     - -9.42 to 5.47
+     - -9.32 to 4.75
+     - -9.21 to 4.64
+   * - largest lv terminal voltage (V)
+     - 0.940
+     - 0.941
+     - 0.941
+   * - output offset (mV)
+     - -9.68 to 15.83
+     - -9.34 to 15.54
+     - -9.41 to 15.36
+
+The output offset at ratio 0.5 (the locked figure) has a mean of 1.2 mV, 3 sigma of 22 mV, a
+median of 1.5 mV and a largest magnitude of 15.5 mV, against -128 to 140 mV (mean minus and plus
+3 sigma) before the loops. A power-up straight at ratio 0.1 ended more than 0.47 V away from the operating
+point in 6 of 16 samples (3, 8, 12, 13, 14, 15), and one at ratio 0.9 within 5.2 mV in all of
+them. This run had the integrating capacitors at 30 and 15 um, the final ones are 36 and 30 um.
+The DC figures do not depend on them.
+
+The loop-gain bench (offset_loop, tt) gives a phase margin of 67 degrees or more and a crossover
+of 505 kHz (X1 loop) and 208 kHz (X2 loop) at ratio 0.1, where f0 at Q control 0 is 12.9 MHz in
+the low range. At ratio 0.9 the crossovers are 58 and 20 kHz.
+
+What remains
+------------
+
+The bandpass bench now runs at ratios 0.1, 0.5 and 0.9 in both ranges with Q searched to 2. At tt
+without mismatch every point meets 9 dB (11.97 to 14.58 dB), but Q = 2 needs Q control -0.99 to -1
+at ratio 0.1. Under mismatch (signoff sim bandpass, tt, 12 samples) 5 samples meet 9 dB at all six
+points. At ratios 0.5 and 0.9, 11 of 12 meet it (worst 7.37 dB, sample 3, against 2 of 12 missing
+at ratio 0.5 before, worst 7.09 dB). At ratio 0.1 samples 3 and 6 miss (-1.2 to 2.1 dB) and
+samples 2, 7, 8, 11 and 12 give no value. The misses are no longer DC offsets. In sample 3 the X offsets are 10 and -7 mV, yet Q tops out at 0.87 to 0.93 at ratio 0.5
+with the Q control at its end, for 7.4 to 7.8 dB. At ratio 0.1 several samples lose the bandpass
+shape altogether (Q near 0.1 to 0.3, f0 from under 1 to 24 MHz in the low range), so the fit fails
+and the sample gives no value. The control voltage at ratio 0.1 is about 5 mV, while the quads'
+VBE spread is some 3.7 mV a pair, so each cell's effective ratio, and with it Gm21, Gm12 and the
+net damping of Gm22a and Gm22b, scatters by tens of percent. That needs quads of several unit
+instances (with the F pole raised first, see attempt 1) or a Q control with more range, not an
+offset loop.
+
