@@ -30,9 +30,9 @@ XMC34 m34 vcasn e34 vss sg13_hv_nmos w=4u l=0.45u ng=4       ; holds the joined 
 
 * COMMON-MODE MIRROR
 * lv PMOS for speed: the mirror must keep pace with the quad, or the cell gains common mode at f0.
-* With a plain diode input the mirror gain stays under one, also in overload, so every cell has an
-* inverting CM gain of about 15 % of gm1 and X1 and X2 cannot latch high.
-XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 8
+* The outputs are 1.15 times the diode, so each side takes 171 uA into the fold node from 148 uA of
+* M3 and M4 (tt), and the fold sources make up the rest.
+XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 7.8
 XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 
@@ -44,23 +44,32 @@ XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
-XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
-XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
+XMT1 fp vpc tp tp sg13_hv_pmos w=8u l=0.45u ng=2             ; 245 uA, one shared drain on F
+XMT2 fn vpc tn tn sg13_hv_pmos w=8u l=0.45u ng=2
 
 * OUTPUT CASCODES
-XMO1 outp vcasp fp vdd sg13_hv_pmos w=10u l=0.45u ng=2
-XMO2 outn vcasp fn vdd sg13_hv_pmos w=10u l=0.45u ng=2
+* They set the F pole, 3.3 GHz at tt. Each shares the n-well of its fold cascode on tp: a well on
+* F itself loses gmb and adds the well to F, which gave 2.25 against 2.8 GHz. F is on the shared
+* middle diffusion, so the terminals are written drain first from F.
+XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 102 uA, gm/ID 3.5, gm + gmb 0.48 mS
+XMO2 fn vcasp outn tn sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
-* cascoded and long, over 2 Mohm, because four cell outputs on X2 must damp less than 0.02 Gm at x = 1
+* cascoded and long for about 0.7 Mohm at 100 uA, so four cell outputs on X2 damp little
 XMN1 np vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
 XMNC1 outp vnc np vss sg13_lv_nmos w=8u l=1u ng=4
 XMN2 nn vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
 XMNC2 outn vnc nn vss sg13_lv_nmos w=8u l=1u ng=4
 
 * ESTIMATED WIRE LOADS
-CWFP fp vss 3f
-CWFN fn vss 3f
+CWFP fp vss 5f                                                ; about 40 um from the quad to the cascode well
+CWFN fn vss 5f
 CWXP outp vss 4f
 CWXN outn vss 4f
+
+* ESTIMATED WELL JUNCTIONS
+* one 7.2 x 6.1 um n-well holds XMT and XMO of a side; 11 fF is the kit's deep n-well diode of that
+* area and perimeter at 2.6 V, because the kit models no plain n-well junction
+CWTP tp vss 11f
+CWTN tn vss 11f
 .ends gm_cell
