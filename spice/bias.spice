@@ -63,7 +63,7 @@ XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 100 uA into the vc1 diode of the Q predistortion cancels iqn at the high-Q end, so the least
-* damping is the tracking part alone and a missing Q current lands on the damped side
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=32u l=1u ng=4
+* 6.2 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=1.98u l=1u
 .ends bias

@@ -26,4 +26,27 @@ Xcb2 x2p x2n range vdd vss capbank cfix=7.2u csw=16.4u
 
 * OUTPUT
 Xbuf x2p x2n outp outn ibias vdd vss buffer
+
+* ESTIMATED WIRE LOADS
+* 0.1 fF/um for Metal2 and Metal3 lines with their neighbours, lengths from a floorplan of the five
+* transconductors in a row with the capacitor banks above, bias and predistortion at the gm12 end
+* and the buffer at the gm22 end
+CWX1P x1p vss 10f                 ; 100 um
+CWX1N x1n vss 10f
+CWX2P x2p vss 20f                 ; 200 um
+CWX2N x2n vss 20f
+CWVF1 vcf1 vss 15f                ; 150 um, three cells
+CWVF2 vcf2 vss 15f
+CWVQ1 vcq1 vss 15f                ; 150 um, two cells beyond gm21
+CWVQ2 vcq2 vss 15f
+CWCASP vcasp vss 25f              ; 250 um, five cells
+CWCASN vcasn vss 25f
+CWPC vpc vss 25f
+CWPL vpl vss 25f
+CWNB vnb vss 25f
+CWNC vnc vss 25f
+CWREF vcm vss 25f                 ; 250 um, both CMFBs and the input
+CWIB ibias vss 25f                ; 250 um, both CMFBs and the buffer
+CWER eref vss 5f                  ; 50 um, both predistortion pairs
+CWNH vnh vss 5f
 .ends iguana_biquad

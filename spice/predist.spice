@@ -6,6 +6,13 @@
 XPA itp itp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XPB itn itn vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 
+* Q PIN SHUNTS
+* With qt1 and qt2 on vdd (the Q instance) these are diodes beside XPA and XPB that take 90 % of the
+* pin currents, so the Q control moves the Q diodes by a tenth as much. Where qt1 and qt2 drive the
+* Q diodes (the f0 instance) gate and drain are the high side and the shunts stay off.
+XPAS itp itp qt1 vdd sg13_hv_pmos w=72u l=1u ng=8
+XPBS itn itn qt2 vdd sg13_hv_pmos w=72u l=1u ng=8
+
 * MIRRORS INTO THE DIODES
 XPA1 vc1 itp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XPB1 vc2 itn vdd vdd sg13_hv_pmos w=8u l=1u ng=2
@@ -13,13 +20,22 @@ XD1 vc1 vc1 eref vss npn13G2 Nx=1 selft=0                             ; quad emi
 XD2 vc2 vc2 eref vss npn13G2 Nx=1 selft=0
 
 * TRACKING OUTPUTS
-* 0.22 I1 and 0.22 I2 for the Q predistortion, so the least damping of the Q cell grows with f0
-XPAT qt1 itp vdd vdd sg13_hv_pmos w=1.76u l=1u
-XPBT qt2 itn vdd vdd sg13_hv_pmos w=1.76u l=1u
+* 0.32 I1 and 0.32 I2 for the Q diodes, so the least damping of the Q cells follows x
+XPAT qt1 itp vdd vdd sg13_hv_pmos w=2.59u l=1u
+XPBT qt2 itn vdd vdd sg13_hv_pmos w=2.59u l=1u
+
+* Q DIODE FLOOR
+* 44 uA into each Q diode, which with the hold current of the Q instance makes 48 uA a side, so the
+* pin and tracking currents move the Q pair by a small fraction of its total
+XNK kr vnh vss vss sg13_hv_nmos w=2u l=1u                    ; 25 uA
+XPK kr kr vdd vdd sg13_hv_pmos w=4u l=1u
+XPK1 qt1 kr vdd vdd sg13_hv_pmos w=6.98u l=1u
+XPK2 qt2 kr vdd vdd sg13_hv_pmos w=6.98u l=1u
 
 * HOLD
 * 10 uA less a fifth of I1 + I2 feeds both diodes equally, so vc stays up while the pin currents are missing
-* and is exactly zero once they exceed 50 uA together
+* and is exactly zero once they exceed 50 uA together. The Q instance keeps 4 uA a side, because its
+* shunts leave a fiftieth of the Q pin currents here.
 XPAH hold itp vdd vdd sg13_hv_pmos w=1.6u l=1u
 XPBH hold itn vdd vdd sg13_hv_pmos w=1.6u l=1u
 XNHS hold vnh vss vss sg13_hv_nmos w=0.8u l=1u               ; 10 uA
