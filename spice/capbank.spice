@@ -2,7 +2,9 @@
 .subckt capbank xp xn range vdd vss cfix=8u csw=16u
 
 * FIXED
-* the series resistor adds a zero that cancels the phase lag of the F pole
+* The series resistor damps the top of the high range, where the F-pole lag of the cells takes
+* damping away. With the faster F it stays at 7.5 um: without it the low-Q end at ratio 0.9 gave
+* Q = 66, at 5 um Q = 3.2, and 10 um lifted f0 to 728 MHz with no more damping (tt).
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
 XRLP lp vss vss rppd w=1u l=7.5u
