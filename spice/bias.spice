@@ -26,7 +26,7 @@ XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
 * so the CM mirror of the cells has equal VSD at input and output
 XNH2 vpc vnh vss vss sg13_hv_nmos w=1u l=1u                   ; 12.5 uA
 XPD1 pd pd vdd vdd sg13_lv_pmos w=1u l=0.18u
-XPD2 vpc vpc pd pd sg13_hv_pmos w=0.4u l=0.45u               ; density and well of the fold cascode
+XPD2 vpc vpc pd pd sg13_hv_pmos w=0.6u l=0.45u               ; density and well of the fold cascode
 
 * LV NMOS SINK MASTER
 XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
@@ -63,7 +63,7 @@ XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 6.2 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* 8.5 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
 * pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=1.98u l=1u
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.73u l=1u
 .ends bias

@@ -1,5 +1,5 @@
 * capbank: fixed and range-switched capacitance of one X node pair, with phase-lead resistors
-.subckt capbank xp xn range vdd vss cfix=8u csw=16u
+.subckt capbank xp xn range vdd vss cfix=8u csw=16u rlead=7.5u
 
 * FIXED
 * The series resistor damps the top of the high range, where the F-pole lag of the cells takes
@@ -7,8 +7,8 @@
 * Q = 66, at 5 um Q = 3.2, and 10 um lifted f0 to 728 MHz with no more damping (tt).
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
-XRLP lp vss vss rppd w=1u l=7.5u
-XRLN ln vss vss rppd w=1u l=7.5u
+XRLP lp vss vss rppd w=1u l={rlead}
+XRLN ln vss vss rppd w=1u l={rlead}
 
 * SWITCHED
 XCSP xp bp cap_cmim w={csw} l={csw}

@@ -44,8 +44,8 @@ XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
-XMT1 fp vpc tp tp sg13_hv_pmos w=8u l=0.45u ng=2             ; 245 uA, one shared drain on F
-XMT2 fn vpc tn tn sg13_hv_pmos w=8u l=0.45u ng=2
+XMT1 fp vpc tp tp sg13_hv_pmos w=12u l=0.45u ng=2             ; 245 uA, one shared drain on F
+XMT2 fn vpc tn tn sg13_hv_pmos w=12u l=0.45u ng=2
 
 * OUTPUT CASCODES
 * They set the F pole, 3.3 GHz at tt. Each shares the n-well of its fold cascode on tp: a well on
