@@ -26,7 +26,7 @@ XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
 * so the CM mirror of the cells has equal VSD at input and output
 XNH2 vpc vnh vss vss sg13_hv_nmos w=1u l=1u                   ; 12.5 uA
 XPD1 pd pd vdd vdd sg13_lv_pmos w=1u l=0.18u
-XPD2 vpc vpc pd pd sg13_hv_pmos w=0.6u l=0.45u               ; density and well of the fold cascode
+XPD2 vpc vpc pd pd sg13_hv_pmos w=0.51u l=0.45u               ; density and well of the fold cascode
 
 * LV NMOS SINK MASTER
 XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
@@ -54,7 +54,7 @@ XCN vcasn vcasn eref vss sg13_hv_nmos w=1u l=0.45u
 * F = eref + 50 uA x 20 k, so VCE of the quad does not move with temperature
 XP7 fr ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 62.5 uA
 XRF fr eref vss rppd w=1u l=18u b=3
-XCP vcasp vcasp fr pd sg13_hv_pmos w=1.25u l=0.45u          ; density of the output cascode at 100 uA
+XCP vcasp vcasp fr pd sg13_hv_pmos w=0.83u l=0.45u          ; density of the output cascode at 150 uA
 * Kept at 12.5 uA. A 50 uA sink brought the ten output cascodes on early in the supply ramp and X1
 * overshot to 2.2 V at ss_cold, while it helped only where ibias arrives after the supply.
 XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
@@ -63,7 +63,7 @@ XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 8.5 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* 7.9 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
 * pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.73u l=1u
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.53u l=1u
 .ends bias

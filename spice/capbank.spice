@@ -1,10 +1,10 @@
 * capbank: fixed and range-switched capacitance of one X node pair, with phase-lead resistors
-.subckt capbank xp xn range vdd vss cfix=8u csw=16u rlead=7.5u
+.subckt capbank xp xn range vdd vss cfix=8u csw=16u rlead=10u
 
 * FIXED
-* The series resistor damps the top of the high range, where the F-pole lag of the cells takes
-* damping away. With the faster F it stays at 7.5 um: without it the low-Q end at ratio 0.9 gave
-* Q = 66, at 5 um Q = 3.2, and 10 um lifted f0 to 728 MHz with no more damping (tt).
+* The series resistor (rppd, 2.6 kohm at the 10 um of the biquad) makes the fixed capacitor lossy at the top of
+* the high range. Its loss damps against the phase lag of the F poles, and its effective capacitance
+* falls there, which lifts f0(0.9). In the low range the switched capacitor hides it.
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
 XRLP lp vss vss rppd w=1u l={rlead}

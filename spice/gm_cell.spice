@@ -47,6 +47,12 @@ XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp tp sg13_hv_pmos w=12u l=0.45u ng=2             ; 245 uA, one shared drain on F
 XMT2 fn vpc tn tn sg13_hv_pmos w=12u l=0.45u ng=2
 
+* FOLD BOOST
+* a fixed 50 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
+* current sets the F pole
+XMB1 tp vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+XMB2 tn vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+
 * OUTPUT CASCODES
 * They set the F pole, 3.3 GHz at tt. Each shares the n-well of its fold cascode on tp: a well on
 * F itself loses gmb and adds the well to F, which gave 2.25 against 2.8 GHz. F is on the shared
@@ -55,11 +61,11 @@ XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 102 uA, gm/ID 3.5
 XMO2 fn vcasp outn tn sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
-* cascoded and long for about 0.7 Mohm at 100 uA, so four cell outputs on X2 damp little
-XMN1 np vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC1 outp vnc np vss sg13_lv_nmos w=8u l=1u ng=4
-XMN2 nn vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC2 outn vnc nn vss sg13_lv_nmos w=8u l=1u ng=4
+* cascoded and long, 150 uA each, so four cell outputs on X2 damp little
+XMN1 np vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC1 outp vnc np vss sg13_lv_nmos w=12u l=1u ng=6
+XMN2 nn vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC2 outn vnc nn vss sg13_lv_nmos w=12u l=1u ng=6
 
 * ESTIMATED WIRE LOADS
 CWFP fp vss 5f                                                ; about 40 um from the quad to the cascode well

@@ -21,8 +21,8 @@ Xcmfb1 x1p x1n vcm vcm1 ibias vdd vss gm_cmfb
 Xcmfb2 x2p x2n vcm vcm2 ibias vdd vss gm_cmfb
 
 * CAPACITORS
-Xcb1 x1p x1n range vdd vss capbank cfix=8.2u csw=16.4u
-Xcb2 x2p x2n range vdd vss capbank cfix=7.2u csw=16.4u
+Xcb1 x1p x1n range vdd vss capbank cfix=7u csw=16.4u rlead=10u
+Xcb2 x2p x2n range vdd vss capbank cfix=5.3u csw=16.4u rlead=10u
 
 * OUTPUT
 Xbuf x2p x2n outp outn ibias vdd vss buffer

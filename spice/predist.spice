@@ -20,28 +20,25 @@ XD1 vc1 vc1 eref vss npn13G2 Nx=1 selft=0                             ; quad emi
 XD2 vc2 vc2 eref vss npn13G2 Nx=1 selft=0
 
 * TRACKING OUTPUTS
-* 0.09 I1 and 0.09 I2 for the Q diodes, so the least damping of the Q cells follows x
-XPAT qt1 itp vdd vdd sg13_hv_pmos w=0.72u l=1u
-XPBT qt2 itn vdd vdd sg13_hv_pmos w=0.72u l=1u
-
-* Q DIODE FLOOR
-* 55 uA into each Q diode, which with the hold current of the Q instance makes 59 uA a side, so the
-* pin and tracking currents move the Q pair by a small fraction of its total
-XNK kr vnh vss vss sg13_hv_nmos w=2u l=1u                    ; 25 uA
-XPK kr kr vdd vdd sg13_hv_pmos w=4u l=1u
-XPK1 qt1 kr vdd vdd sg13_hv_pmos w=8.8u l=1u
-XPK2 qt2 kr vdd vdd sg13_hv_pmos w=8.8u l=1u
+* 0.66 I1 + 0.53 I2 into the vc1 Q diode and 0.53 I1 + 0.66 I2 into vc2: a common 1.19 (I1 + I2)
+* against which the Q pins move the pair little, and 0.13 (I1 - I2) of tracking, so the least
+* damping of the Q cells follows x. The common part comes from the tuning pins like the tail of the
+* Q gain pair, so the pair stays under a loop gain of one whichever bias arrives first.
+XPAT qt1 itp vdd vdd sg13_hv_pmos w=5.27u l=1u
+XPBT qt2 itn vdd vdd sg13_hv_pmos w=5.27u l=1u
+XPAX qt2 itp vdd vdd sg13_hv_pmos w=4.25u l=1u
+XPBX qt1 itn vdd vdd sg13_hv_pmos w=4.25u l=1u
 
 * Q GAIN
-* A cross-coupled npn pair on the Q diodes with a tail of 0.4 (I1 - I2) divides the Q diode
-* difference by 1 - 2 I_tail / (sum of the Q diode currents), about 1.06 at ratio 0.1 and 2 at 0.9.
-* So the Q control and the tracking act about x times as hard as a fixed gain would, which the
-* damping needs because Gm is proportional to x. In the Q instance the pair sits on vdd and idles.
+* A cross-coupled npn pair on the Q diodes, with a tail of 0.48 (I1 - I2), divides the Q diode
+* difference by 1 - 2 I_tail / (sum of the Q diode currents): a gain of 1.07 at ratio 0.1 and about
+* 2.5 at 0.9. The Q control then grows with x like the Gm it has to damp, so one control range
+* covers both tuning ends. In the Q instance the pair sits on vdd and idles.
 XPAD dif itp vdd vdd sg13_hv_pmos w=3.84u l=1u
 XPBD m2 itn vdd vdd sg13_hv_pmos w=3.84u l=1u
 XNM2 m2 m2 vss vss sg13_hv_nmos w=4u l=1u
 XNM2B dif m2 vss vss sg13_hv_nmos w=4u l=1u
-XNTD dif dif vss vss sg13_hv_nmos w=4u l=1u                   ; 0.4 (I1 - I2), off for I2 > I1
+XNTD dif dif vss vss sg13_hv_nmos w=4u l=1u                   ; 0.48 (I1 - I2), off for I2 > I1
 XNT tail dif vss vss sg13_hv_nmos w=4u l=1u
 XQA qt1 qt2 tail vss npn13G2 Nx=1 selft=0
 XQB qt2 qt1 tail vss npn13G2 Nx=1 selft=0
