@@ -74,9 +74,6 @@ def main():
     print(f"f0_peak_mhz = {f0_peak / 1e6:.5g}")
     print(f"fpole_ghz = {f_pole / 1e9:.4g}")
     print(f"f_lag_at_f0_deg = {lag:.3g}")
-    admittance = 1 / np.interp(np.log(f0_peak), np.log(frequency), impedance)
-    print(f"c_fold_ff = {admittance.imag / (2 * np.pi * f0_peak) * 1e15:.4g}")
-    print(f"g_fold_us = {admittance.real * 1e6:.4g}")
     print(f"fpole_ratio = {f_pole / f0_peak:.4g}")
     print(f"runs = {biquad.runs}")
 

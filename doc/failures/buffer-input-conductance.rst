@@ -12,7 +12,7 @@ is j w Cgs (j w tau) / (1 + j w tau). A series R-C of Cgs and tau / Cgs from the
 j w Cgs / (1 + j w tau), and the sum is j w Cgs at every frequency. A fit of the follower's input
 gave Cgs = 43 fF and tau = 0.21 ns, so each input now carries a 5.33 um cap_cmim in series with a
 1 x 16 um rppd. The input conductance is under 10 uS up to 800 MHz and the input capacitance a flat
-54 fF, against 12 to 28 fF before. X2's fixed capacitor gave back part of that.
+54 fF, against 12 to 28 fF before. X2's fixed capacitor gave back part of that (5.3 um against 7.2 um).
 
 Figures are from the schematic: an AC run of the buffer alone at tt with 200 fF loads and its
 inputs at 0.87 V, and the Q map of the whole biquad at tt.
