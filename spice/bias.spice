@@ -26,7 +26,7 @@ XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
 * so the CM mirror of the cells has equal VSD at input and output
 XNH2 vpc vnh vss vss sg13_hv_nmos w=1u l=1u                   ; 12.5 uA
 XPD1 pd pd vdd vdd sg13_lv_pmos w=1u l=0.18u
-XPD2 vpc vpc pd pd sg13_hv_pmos w=0.51u l=0.45u               ; density and well of the fold cascode
+XPD2 vpc vpc pd vdd sg13_hv_pmos w=0.68u l=0.45u              ; density of the fold cascode
 
 * LV NMOS SINK MASTER
 XP2 vnb ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA

@@ -44,8 +44,8 @@ XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
 XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
-XMT1 fp vpc tp tp sg13_hv_pmos w=12u l=0.45u ng=2             ; 245 uA, one shared drain on F
-XMT2 fn vpc tn tn sg13_hv_pmos w=12u l=0.45u ng=2
+XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
+XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
 
 * FOLD BOOST
 * a fixed 50 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
@@ -54,10 +54,11 @@ XMB1 tp vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
 XMB2 tn vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
 
 * OUTPUT CASCODES
-* They set the F pole, 3.3 GHz at tt. Each shares the n-well of its fold cascode on tp: a well on
-* F itself loses gmb and adds the well to F, which gave 2.25 against 2.8 GHz. F is on the shared
-* middle diffusion, so the terminals are written drain first from F.
-XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 102 uA, gm/ID 3.5, gm + gmb 0.48 mS
+* They set the F pole. Each has its own n-well on tp, the source of the fold cascode: on F itself
+* the well costs gmb and adds its junction to F (2.25 against 2.8 GHz), while tp keeps gmb and
+* lowers the threshold from 1.14 to 1.03 V. F is on the shared middle diffusion, so the terminals
+* are written drain first from F.
+XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 150 uA
 XMO2 fn vcasp outn tn sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
@@ -74,8 +75,8 @@ CWXP outp vss 4f
 CWXN outn vss 4f
 
 * ESTIMATED WELL JUNCTIONS
-* one 7.2 x 6.1 um n-well holds XMT and XMO of a side; 11 fF is the kit's deep n-well diode of that
-* area and perimeter at 2.6 V, because the kit models no plain n-well junction
-CWTP tp vss 11f
-CWTN tn vss 11f
+* the 7.2 x 4 um n-well of XMO; 8 fF is the kit's deep n-well diode of that area and perimeter
+* at 2.6 V, because the kit models no plain n-well junction
+CWTP tp vss 8f
+CWTN tn vss 8f
 .ends gm_cell

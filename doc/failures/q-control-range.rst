@@ -31,15 +31,14 @@ The f0 bench prints the Q control used for Q = 2 (u_at_f0_*):
 ======== ========= ========= ========== ==========
 corner   low, 0.1  low, 0.9  high, 0.1  high, 0.9
 ======== ========= ========= ========== ==========
-tt       -0.71     -0.35     -0.70      +0.15
-ss_hot   -0.76     -0.39     -0.75      +0.31
-ss_cold  -0.73     -0.27     -0.72      +0.21
-ff_cold  -0.71     -0.21     -0.70      +0.46
+tt       -0.71     -0.32     -0.69      +0.27
+ss_hot   -0.74     -0.35     -0.73      +0.51
+ss_cold  -0.70     -0.25     -0.70      +0.36
+ff_cold  -0.71     -0.18     -0.69      +0.59
 ======== ========= ========= ========== ==========
 
-At 2.97 V, 85 C with fast MOS (a corner outside the configuration) the Q map gave -0.71, -0.32,
--0.70 and +0.61, before the last 0.4 uA step of the offset, which moves every value down by about
-0.04.
+The ends of the control stay stable: the least 1/Q of the qends bench is QENDS.
 
-Figures are from the schematic: the f0 bench with signoff sim at the four corners, and the Q map
-(AC runs of the whole biquad at u = -1, 0 and +1) from copies of the netlists.
+Figures are from the schematic: the f0 and qends benches with signoff sim at the four corners, and
+the Q map (AC runs of the whole biquad at u = -1, 0 and +1) from copies of the netlists during the
+attempts.
