@@ -43,7 +43,7 @@ XR vrefx vrefx vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * EMITTER REFERENCE
 * sinks the predistortion diode currents and the replica currents below
-XE eref eref vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+XE eref eref vss vss sg13_lv_nmos w=8u l=0.5u ng=4           ; 295 uA (tt)
 
 * VCASN REPLICA
 * half a finger of the M3/M4 cascode at its density, source on eref, so the joined drain sits at E
@@ -54,16 +54,16 @@ XCN vcasn vcasn eref vss sg13_hv_nmos w=1u l=0.45u
 * F = eref + 50 uA x 20 k, so VCE of the quad does not move with temperature
 XP7 fr ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 62.5 uA
 XRF fr eref vss rppd w=1u l=18u b=3
-XCP vcasp vcasp fr pd sg13_hv_pmos w=0.83u l=0.45u          ; density of the output cascode at 150 uA
+XCP vcasp vcasp fr pd sg13_hv_pmos w=0.83u l=0.45u          ; density and well of the output cascode
 * Kept at 12.5 uA. A 50 uA sink brought the ten output cascodes on early in the supply ramp and X1
 * overshot to 2.2 V at ss_cold, while it helped only where ibias arrives after the supply.
-XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; 12.5 uA
+XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; triode at 0.16 to 0.21 V, 8.7 to 11.7 uA (tt, ss_cold)
 * weak pull-down, about 1 uA: with ibias missing vcasp would float high and hold the output
 * cascodes off, and when ibias arrives the fold sources lift F to 2.3 V before the line comes down
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 7.9 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* 8.2 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
 * pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
 XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.53u l=1u
 .ends bias

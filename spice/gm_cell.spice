@@ -2,12 +2,12 @@
 .subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vpl vpc vcasp vcasn vnb vnc vdd vss
 
 * INPUT PAIR
-* sources at signal ground for a linear V-I, 150 uA each at the vref_x gate level
+* sources at signal ground for a linear V-I, 140 uA each at the vref_x gate level (tt)
 XM1 e1 inp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 XM2 e2 inn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 
 * BLEEDS
-* About 1 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
+* About 2 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
 * joined M3/M4 drain its cascode gate, both past the lv drain limit.
 XB1 e1 vnb vss vss sg13_lv_nmos w=0.3u l=3u
 XB2 e2 vnb vss vss sg13_lv_nmos w=0.3u l=3u
@@ -30,8 +30,8 @@ XMC34 m34 vcasn e34 vss sg13_hv_nmos w=4u l=0.45u ng=4       ; holds the joined 
 
 * COMMON-MODE MIRROR
 * lv PMOS for speed: the mirror must keep pace with the quad, or the cell gains common mode at f0.
-* The outputs are 1.15 times the diode, so each side takes 171 uA into the fold node from 148 uA of
-* M3 and M4 (tt), and the fold sources make up the rest.
+* The outputs are 1.15 times the diode, so each side takes 167 uA into the fold node from 145 uA of
+* M3 and M4 (tt). That ratio holds the residual CM gain of the cell near zero.
 XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 7.8
 XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4

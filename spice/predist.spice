@@ -45,7 +45,7 @@ XQB qt2 qt1 tail vss npn13G2 Nx=1 selft=0
 
 * HOLD
 * 10 uA less a fifth of I1 + I2 feeds both diodes equally, so vc stays up while the pin currents are missing
-* and is exactly zero once they exceed 50 uA together. The Q instance keeps 4 uA a side, because its
+* and is exactly zero once they exceed 50 uA together. The Q instance keeps 5 uA a side, because its
 * shunts leave a fiftieth of the Q pin currents here.
 XPAH hold itp vdd vdd sg13_hv_pmos w=1.6u l=1u
 XPBH hold itn vdd vdd sg13_hv_pmos w=1.6u l=1u
