@@ -2,12 +2,12 @@
 .subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vplp vpln vpc vcasp vcasn vnb vnc vdd vss
 
 * INPUT PAIR
-* sources at signal ground for a linear V-I, 150 uA each at the vref_x gate level
+* sources at signal ground for a linear V-I, 140 uA each at the vref_x gate level (tt)
 XM1 e1 inp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 XM2 e2 inn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 
 * BLEEDS
-* About 1 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
+* About 2 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
 * joined M3/M4 drain its cascode gate, both past the lv drain limit.
 XB1 e1 vnb vss vss sg13_lv_nmos w=0.3u l=3u
 XB2 e2 vnb vss vss sg13_lv_nmos w=0.3u l=3u
@@ -30,9 +30,9 @@ XMC34 m34 vcasn e34 vss sg13_hv_nmos w=4u l=0.45u ng=4       ; holds the joined 
 
 * COMMON-MODE MIRROR
 * lv PMOS for speed: the mirror must keep pace with the quad, or the cell gains common mode at f0.
-* With a plain diode input the mirror gain stays under one, also in overload, so every cell has an
-* inverting CM gain of about 15 % of gm1 and X1 and X2 cannot latch high.
-XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 8
+* The outputs are 1.15 times the diode, so each side takes 167 uA into the fold node from 145 uA of
+* M3 and M4 (tt). That ratio holds the residual CM gain of the cell near zero.
+XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 7.8
 XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 
@@ -49,20 +49,36 @@ XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
 XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
 
+* FOLD BOOST
+* a fixed 50 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
+* current sets the F pole
+XMB1 tp vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+XMB2 tn vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+
 * OUTPUT CASCODES
-XMO1 outp vcasp fp vdd sg13_hv_pmos w=10u l=0.45u ng=2
-XMO2 outn vcasp fn vdd sg13_hv_pmos w=10u l=0.45u ng=2
+* They set the F pole. Each has its own n-well on tp, the source of the fold cascode: on F itself
+* the well costs gmb and adds its junction to F (2.25 against 2.8 GHz), while tp keeps gmb and
+* lowers the threshold from 1.14 to 1.03 V. F is on the shared middle diffusion, so the terminals
+* are written drain first from F.
+XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 150 uA
+XMO2 fn vcasp outn tn sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
-* cascoded and long, over 2 Mohm, because four cell outputs on X2 must damp less than 0.02 Gm at x = 1
-XMN1 np vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC1 outp vnc np vss sg13_lv_nmos w=8u l=1u ng=4
-XMN2 nn vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC2 outn vnc nn vss sg13_lv_nmos w=8u l=1u ng=4
+* cascoded and long, 150 uA each, so four cell outputs on X2 damp little
+XMN1 np vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC1 outp vnc np vss sg13_lv_nmos w=12u l=1u ng=6
+XMN2 nn vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC2 outn vnc nn vss sg13_lv_nmos w=12u l=1u ng=6
 
 * ESTIMATED WIRE LOADS
-CWFP fp vss 3f
-CWFN fn vss 3f
+CWFP fp vss 5f                                                ; about 40 um from the quad to the cascode well
+CWFN fn vss 5f
 CWXP outp vss 4f
 CWXN outn vss 4f
+
+* ESTIMATED WELL JUNCTIONS
+* the 7.2 x 4 um n-well of XMO; 8 fF is the kit's deep n-well diode of that area and perimeter
+* at 2.6 V, because the kit models no plain n-well junction
+CWTP tp vss 8f
+CWTN tn vss 8f
 .ends gm_cell
