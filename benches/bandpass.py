@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from iguana import bench, qsearch  # noqa: E402
+from iguana import bench, qsearch, reading  # noqa: E402
 from iguana.response import SettledBiquad  # noqa: E402
 from iguana.selectivity import selectivity_db  # noqa: E402
 
@@ -31,11 +31,15 @@ def main():
             control = point.setting.q_control
             print(f"f0_{label}_mhz = {fit.f0 / 1e6:.5g}")
             print(f"q_{label} = {fit.q:.4g}")
+            print(f"q_at_sel = {fit.q:.4g}")
+            for line in reading.describe(point.reading, label):
+                print(line)
             print(f"u_{label} = {control:.4g}")
             print(f"sel_{label}_db = {selectivity:.4g}")
             print(f"sel_db = {selectivity:.4g}")
             print(f"u_q2_abs = {abs(control):.4g}")
             sys.stdout.flush()
+    print(f"retries = {context.retries}")
     print(f"runs = {context.runs}")
 
 

@@ -7,6 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from iguana import bench, qsearch, response  # noqa: E402
+from iguana.pole import lag_pole  # noqa: E402
+from iguana.reading import read_peak  # noqa: E402
 
 # The input cell's fold nodes lie outside the biquad loop, so a current into them sees the F
 # node alone. Every cell has the same F.
@@ -14,35 +16,11 @@ CELL = "xgmi"
 SETTING = bench.Setting(ratio=0.9, low_range=False)
 
 
-def peak(frequency, magnitude):
-    """Frequency of the largest magnitude, refined by a parabola through three points in log f."""
-    k = int(np.argmax(magnitude))
-    if k == 0 or k == len(magnitude) - 1:
-        raise ValueError("the response peak lies at the edge of the sweep")
-    x = np.log(frequency[k - 1:k + 2])
-    y = 20 * np.log10(magnitude[k - 1:k + 2])
-    a, b, _ = np.polyfit(x, y, 2)
-    if a >= 0:
-        raise ValueError("no maximum at the response peak")
-    return float(np.exp(-b / (2 * a)))
-
-
-def pole(frequency, impedance):
-    """Frequency where the phase of the F impedance falls 45 degrees below its low-frequency value."""
-    phase = np.unwrap(np.angle(impedance))
-    lag = phase[0] - phase
-    beyond = np.nonzero(lag >= np.pi / 4)[0]
-    if not len(beyond) or beyond[0] == 0:
-        raise ValueError("the F impedance never lags by 45 degrees in the sweep")
-    k = beyond[0]
-    return float(np.exp(np.interp(np.pi / 4, lag[k - 1:k + 1], np.log(frequency[k - 1:k + 1]))))
-
-
 def response_peak(biquad, setting, f0):
     body = bench.ac_body(setting, f0 / 2, f0 * 2, 400)
     plots, _ = biquad.run(f"peak_{biquad.runs}", "response around the peak", setting, body)
     plot = plots[0]
-    return peak(plot.scale.real, np.abs(plot["v(outp)"] - plot["v(outn)"]))
+    return read_peak(plot.scale.real, plot["v(outp)"] - plot["v(outn)"]).f0
 
 
 def fold_impedance(biquad, setting):
@@ -66,7 +44,7 @@ def main():
     setting = replace(SETTING, q_control=point.setting.q_control)
     f0_peak = response_peak(biquad, setting, point.f0)
     frequency, impedance = fold_impedance(biquad, setting)
-    f_pole = pole(frequency, impedance)
+    f_pole = lag_pole(frequency, impedance)
     phase = np.unwrap(np.angle(impedance))
     lag = np.degrees(phase[0] - np.interp(np.log(f0_peak), np.log(frequency), phase))
     print(f"q_fit = {point.q:.4g}")
@@ -75,6 +53,7 @@ def main():
     print(f"fpole_ghz = {f_pole / 1e9:.4g}")
     print(f"f_lag_at_f0_deg = {lag:.3g}")
     print(f"fpole_ratio = {f_pole / f0_peak:.4g}")
+    print(f"retries = {biquad.retries}")
     print(f"runs = {biquad.runs}")
 
 

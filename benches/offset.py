@@ -92,6 +92,7 @@ def main():
     print(f"vos_max_abs_mv = {1e3 * max(abs(value) for value in outputs.values()):.4g}")
     print(f"note: largest lv voltage {worst.value:.4g} V at {worst.device} ({worst.terminals}) "
           f"in {worst.run}")
+    print(f"retries = {context.retries}")
     print(f"runs = {context.runs}")
 
 

@@ -126,6 +126,7 @@ def main():
                 else:
                     print("f0_over_ugf = 0")
             sys.stdout.flush()
+    print(f"retries = {context.retries}")
     print(f"runs = {context.runs}")
 
 
