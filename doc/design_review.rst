@@ -34,9 +34,10 @@ First review
      - serious
      - Gm22 is two repeated cells. A series lead resistor on C_fix (rppd 1 um x 7.5 um) cancels
        part of the F-pole lag. The least damping of the Q cell follows the f0 tuning current
-       (second review, case 1). We did not count the F pole item by item, so the 3.5 times rule
-       is not shown, and the f0 and swing benches stand in for it.
-     - f0 and swing (Q searched to 2 at ratio 0.9 in the high range at every corner); qends
+       (second review, case 1). The F pole is now counted item by item and measured against the
+       response peak (R3.2 below).
+     - fpole (own row fpole_ratio); f0 and swing (Q searched to 2 at ratio 0.9 in the high range
+       at every corner); qends
    * - DR3
      - X2 carries far more parasitic capacitance than its budget, so f0(0.9) falls under 400 MHz
        at ss_hot.
@@ -88,7 +89,8 @@ First review
      - Each bottom plate has two anti-parallel diode-connected hv NMOS to ground (far above
        10 Mohm near 0 V, clamping at 0.6 V), and the second switch inverter is weak to slow the
        gate edge.
-     - startup (range toggled both ways after settling, settle_us after each)
+     - startup (range toggled both ways after settling, settle_open_us and settle_close_us from
+       each edge, own rows startup_range_open and startup_range_close)
    * - DR11
      - With the CMFB dead in the ramp, X charges onto the lv gates.
      - serious
@@ -160,3 +162,136 @@ Second review
        so the vpl master has a local cascode level, and vcas_p floated high, so it has a weak
        pull-down.
      - swing (order_late_tune, order_late_tune_slow, order_late_bias, order_late_bias_slow)
+
+Review of the first cut
+-----------------------
+
+The first cut met every corner row on the schematic. Its review ran short single-corner
+simulations of the netlists, benches and measurement code, and a whole CI run on a clean clone,
+and found where it is not yet a product. The figures in the fix column come from `signoff sim`
+runs of single benches on the schematic while the fix was made; the README table holds those of
+the last whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.1
+     - Under the kit's mismatch at tt the X1 offset is 95 mV rms at ratio 0.5 and 864 mV rms at
+       0.1, and at 0.1 one side of X1 reaches 1.73 V. Every offset current at X2 appears at X1
+       divided by Gm21, which falls with x.
+     - serious
+     - Two slow offset loops (block offset_loop). One senses X1 and trims the fixed fold sources
+       of the four X2 cells by up to +-240 uA, the other senses X2 and trims those of gm12 by up to
+       +-60 uA, because one loop alone left X2 0.33 V off at ratio 0.1. Each integrates on a MIM
+       capacitor tied to a reference node, with a clamp against windup in the power-up. With both
+       loops X1 and X2 sit within 11 mV in all 16 offset samples at ratio 0.1, 0.5 and 0.9, and
+       the largest lv voltage is 0.94 V (tt). The loops cost about 6 % of f0. bandpass_mc stays
+       open: the rest is the gain mismatch of the single-instance quads at ratio 0.1, which an
+       offset loop cannot remove, and a power-up made straight at ratio 0.1 does not settle in 6
+       of 16 samples (signoff/pending).
+     - offset (X1, X2 and the lv peak per sample at three ratios, own rows vlv_offset_mc and
+       offset_powerup_mc); offset_loop (own rows offset_loop_pm and offset_loop_crossover);
+       bandpass at ratio 0.1, 0.5 and 0.9 in both ranges, corners and samples
+   * - R3.2
+     - The F pole lies about 2.3 times above the highest f0, so the response at the top of the
+       high range carries 46 degrees of extra lag, the fit's f0 sits 10 to 14 % under the peak and
+       the high-Q end nearly oscillates at the fast-hot crossing.
+     - serious
+     - The output cascode XMO has its own n-well on tp with F on its shared diffusion, and
+       carries 150 uA (a fixed 50 uA fold boost and 150 uA sinks). A well on F itself lost gmb
+       and gave 2.25 against 2.8 GHz, and the fold cascode in its own well broke the X1 CM loop.
+       The lead resistors are 10 um on smaller fixed capacitors, and each buffer input has an
+       R-C compensator for the followers' negative input conductance. F counts 22.7 fF at tt:
+       quad collectors 2.8, fold cascode drain 5.5, output cascode 9.3, wire 5.0 (AC reading
+       20.9 fF against 0.6 mS). F pole over the peak 4.98 to 5.23 at the four corners.
+     - fpole (own row fpole_ratio, at least 3.5); f0 and q; qends
+   * - R3.3
+     - Q = 2 at ratio 0.1 needs the Q control at its end (u = -0.99) at every corner.
+     - serious
+     - The Q pins are shunted to a tenth in the Q predistortion. The Q diodes' common part and a
+       0.13 (I1 - I2) tracking part come from the tuning pins, a cross-coupled npn pair with a
+       0.48 (I1 - I2) tail makes the Q control act about x times as hard, and an 8.2 uA offset
+       places Q = 2. The control used for Q = 2 lies between -0.74 and +0.59 at the four f0 points
+       of every corner, and +0.70 at the fast-hot crossing, where the least 1/Q is 0.129.
+     - f0 (own row q2_control); bandpass (own rows q2_control_bandpass and q2_control_mc);
+       qends (q_control_stable)
+   * - R3.4
+     - The swing bench passed its 10 minutes at ff_cold on a busy machine, because two power-up
+       orders stalled and were rerun at a finer step.
+     - serious
+     - The stall is the f0 predistortion diode, which carries only its hold current with the
+       tuning pins open, at a 15 ns common-mode edge in the ramp. The late-tune orders run with
+       trtol = 1. One power-up a range steers every AC and HD3 run, the Q search reads one batched
+       AC run over a grid, and the all-on orders stop at 3 us. 138 to 166 s a corner.
+     - swing (runs and reruns printed, own row swing_reruns); the wall time that CI prints
+   * - R3.5
+     - A failed AC or operating-point run was retried from another power-up without a word.
+     - serious
+     - Retries are counted in the bench context and every command bench prints retries.
+     - own rows retries_* at 0
+   * - R3.6
+     - settle_us read 0.001 us at every corner, because each flag was forced high after its
+       event.
+     - minor
+     - settle_us is the time into the 30 mV band from the start of the supply ramp, against the
+       settled vcm. The largest CM error after each event and the range settle times are printed
+       under their own names.
+     - startup; own rows startup_range_open and startup_range_close
+   * - R3.7
+     - The planted CMFB fault wired a sense leg to the CMFB output, an unlikely slip, while the
+       likely slips stopped ngspice.
+     - serious
+     - The planted fault swaps the gates of the slow-path pair, which latches and fails the
+       startup row at every corner on its figures. The swapped fast pair makes the X1 loop relax
+       between the rails, and ngspice stops at three corners whatever the deck options, so that
+       fault stays on the list as a miss.
+     - [[fault]] cmfb_slow_pair_swapped; cmfb_fast_pair_swapped (signoff/pending)
+   * - R3.8
+     - No bench bounded the fit error, which is 4.9 to 9.4 % at the low-Q end, and the tests
+       stopped at Q = 0.7 with no extra pole.
+     - serious
+     - Every f0 and Q comes with its fit error printed. Past 2 % they are read from the response
+       (peak, -3 dB bandwidth), with a finer sweep where the band is narrow. Known-answer tests
+       hold Q down to 0.2 and a biquad with a real pole at 2.3 and 2.5 times f0. The Q and f0 at
+       which each locked figure is read are held by rows.
+     - tests/test_reading.py, tests/test_response.py; own rows f0_at_q2, q_f0_target,
+       hd3_at_q2, bandpass_at_q2, bandpass_tran_at_q2
+   * - R3.9
+     - The well junctions of the CMFB sense resistors, the follower wells and the top-level
+       wires carried no load.
+     - serious
+     - Estimated well junctions on tp (8 fF), on each buffer output (14 fF) and a section of
+       top-level wire loads (0.1 fF/um). The 170 fF sense-well junction of the CMFB is not in the
+       schematic: on the sense node it cut the CM loop margin to 60 deg and stalled three
+       corners, on vref it gave 51 deg at ff_cold. It stays open for the drawn CMFB.
+     - q and cmfb at four corners; cmfb_sense_well (signoff/pending)
+   * - R3.10
+     - Comments disagreed with the operating point and many sizes had no reason.
+     - minor
+     - Comments in bias, predist, buffer, capbank, gm_cell and offset_loop state the operating
+       point at tt and ss_cold. Two sinks that sit in triode are listed as open.
+     - reading of the netlists; xmt_triode_ss_cold and vcasp_replica_triode (signoff/pending)
+   * - R3.11
+     - The input noise misses the 15 nV/rtHz stretch row by a factor of about 12.
+     - minor
+     - The noise at X2 is 16.9 pA/rtHz from five cells (quads 63 %, CM mirror 19 %), which
+       over Gmi = 94 uS gives about 180 nV/rtHz. Ideal cells at this Gm and capacitance would
+       give 23 nV/rtHz. The quads' partition noise does not fall with x, and 15 nV/rtHz needs
+       about four times the cell current (about 50 mW) even near x = 0.9, beyond the 22 mW
+       power row. The stretch row stays printed as missed.
+     - noise (stretch row noise_in)
+   * - R3.12
+     - vos_mv gave mean and 3 sigma of a heavy-tailed set, the README table used an untested
+       worst pick, and bandpass_tran carried a Q control and tone typed in from an earlier run.
+     - minor
+     - The offset bench also prints the median and largest magnitude over its three ratios.
+       doc/results.py uses the tested worst pick of the iguana package. bandpass_tran searches
+       Q = 2 and sets its tone grid in the run.
+     - tests/test_worst.py, tests/test_results.py, tests/test_bandpass_tran.py; own row
+       bandpass_tran_at_q2
