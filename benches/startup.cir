@@ -27,14 +27,9 @@ Rsn inn cmi 50
 Cop outp 0 200f
 Con outn 0 200f
 
-* STEP CONTROL
-* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold.
-* trtol = 1 makes the step follow the CM edge near 2 V of supply, where X rises from 0.2 V at
-* 40 mV/ns and the gm12 fold nodes pass the quad bases on vcf1. With the default 7 the 5 ns steps
-* jump that edge and Newton fails at xpf.xd1 at ss_cold and ff_cold.
+* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold
 .control
 set num_threads=1
-option trtol=1
 tran 10n 12u 0 5n
 
 * CM ERRORS
