@@ -120,8 +120,9 @@ def main():
 
         # One power-up at mid tuning steers every operating point of the range, because the
         # CM loops hold X at vref_x whatever the ratio. The operating point check catches a miss.
+        # trtol = 1, because with the default the high-range power-up stalled at ff_cold.
         nodesets = settle(context, Setting(ratio=RATIOS[0], low_range=low_range),
-                          name=f"settle_{band}")
+                          name=f"settle_{band}", trtol=1)
         for ratio in RATIOS:
             setting = Setting(ratio=ratio, low_range=low_range)
             tag = f"r{round(ratio * 10):02d}"

@@ -217,14 +217,17 @@ def net_names(plot):
     return names
 
 
-def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6):
+def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=None):
     """Powers the biquad up in a transient and returns .nodeset lines of its end state.
 
     The DC solver of ngspice often fails on the whole biquad from its own first guess, while a
     supply ramp always lands on the working point; the nodesets then steer the operating point.
+    trtol = 1 makes the step follow the CM edge near the end of the ramp, where the default can
+    stall at the predistortion diode, at about twice the run time.
     """
+    options = [] if trtol is None else [f".option trtol={trtol:g}"]
     body = "\n".join([
-        pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(),
+        pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(), *options,
         control(f"tran 10n {stop:.6g} {stop - 50e-9:.6g}", "write %RAW% all")])
     plots, _ = context.run(name, "power-up to the working point", body)
     plot = plots[0]
