@@ -38,16 +38,25 @@ is proposed here and was run on a copy of the netlist only.
 =================  ===================  =============  ====================
 corner             startup settle (us)  CM error (mV)  cmfb least PM (deg)
 =================  ===================  =============  ====================
-tt                 0.858                2.8
-ss_hot             0.875                0.99
+tt                 0.858                2.8            73.0
+ss_hot             0.875                0.99           67.6
 ss_cold            0.900                0.39           79.1
-ff_cold            0.840                3.5
+ff_cold            0.840                3.5            77.4
 =================  ===================  =============  ====================
 
 The CM error is the largest of X1 and X2 against vcm in the last 0.5 us of the startup deck. On
 the merged netlist it was 5.7 to 6.8 mV, because the boost current was missing from the fold
 nodes. With the boost back on vpl, the startup deck needs neither a smaller step nor a smaller
-trtol, and the cmfb bench at ss_cold ran in 81 s with no retry.
+trtol. It took 16 to 20 s a corner, and the slow-pair fault still ran through and failed the
+startup rows at every corner (settle 4.99 us, CM error 79 to 294 mV at the end). The fast-pair
+fault stalled at xpf.xd1 at every corner, tt included, so it stays a listed miss.
+
+The cmfb bench then ran at ss_cold, but its high-range power-up at ff_cold stopped with "timestep
+too small" at xpf.xd1 at 0.527 us. It is the same CM edge (X1 from 0.2 to 0.8 V at up to 60 mV/ns,
+vdd 1.9 V), with the gm12 fold nodes 0.1 V under the quad bases, so the quads are saturated and
+take their base current from vcf1. The power-up of the cmfb bench now runs with trtol = 1, which
+brings the step down to 0.33 ns on the edge and runs through at every corner. Each corner then
+took about 72 s in signoff sim at -j 2, with 8 ngspice runs and no retry.
 
 Note that the boost now comes on in the ramp again, and the X1 overshoot of the all-on power-up
 orders in the swing bench was measured with it on. Any work on that overshoot done on the merged
