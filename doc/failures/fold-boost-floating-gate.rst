@@ -13,10 +13,12 @@ We met it as two stalls of the power-up benches.
 
 - The startup deck stopped with "timestep too small" at xpf.xd1 at ss_cold (0.713 us, vdd 2.1 V)
   and at ff_cold (0.541 us). It ran at tt (settle 0.857 us) and ss_hot (0.877 us). An earlier
-  stall at tt (0.756 us) did not occur on this netlist. At ss_cold,
-  X1 and X2 rise from 0.2 to 0.6 V at about 40 mV/ns in the last 20 ns before the stall, and the
-  gm12 fold nodes cross the quad bases on vcf1 (1.45 V). The diode carries 52 uA there, so it is
-  not starved. Newton fails at the diode while the 5 ns steps try to cross this edge.
+  stall at tt (0.756 us) did not occur on this netlist. At ss_cold the CM loops come alive near
+  2.1 V of supply, and X1 and X2 rise from 0.2 to 0.6 V at about 40 mV/ns in the last 20 ns
+  before the stall. With the boost off, the gm12 fold nodes stay under the quad bases on vcf1
+  (1.45 V) until that edge, so the quads are saturated and draw base current from vcf1, and they
+  leave saturation on the edge. The diode carries 52 uA there, so it is not starved. Newton fails
+  at the diode while the 5 ns steps try to cross the edge.
 - The cmfb bench no longer stalled in its power-up at ss_cold, but the operating point of its
   loop deck did not converge from the power-up nodesets and ended in a transient op, which the
   bench rejects. The power-up left the boost gates at 2.69 V (vdd 2.97 V), and the transient op
@@ -25,15 +27,15 @@ We met it as two stalls of the power-up benches.
   was still in the fallback steps after about 4 minutes.
 
 With trtol = 1 the startup deck ran through at every corner (40 s for the four corners at -j 2),
-and the slow-pair fault still failed the startup rows. But that only steps over the edge and
-leaves the boost undefined, so the deck stays on the default trtol.
+and the slow-pair fault still failed the startup rows. That only steps over the edge and leaves
+the boost undefined, so the deck stays on the default trtol.
 
 Fix
 ---
 
 vpl goes back into the port list of gm_cell, after vpln, and the five gm instances in the top
-cell get vpl in that position. This is a change to files that the bench work does not own, so it
-is proposed here and was run on a copy of the netlist only.
+cell get vpl in that position. The fix is not in the netlist yet, and the figures below come from
+a copy with it.
 
 =================  ===================  =============  ====================
 corner             startup settle (us)  CM error (mV)  cmfb least PM (deg)
@@ -54,9 +56,12 @@ fault stalled at xpf.xd1 at every corner, tt included, so it stays a listed miss
 The cmfb bench then ran at ss_cold, but its high-range power-up at ff_cold stopped with "timestep
 too small" at xpf.xd1 at 0.527 us. It is the same CM edge (X1 from 0.2 to 0.8 V at up to 60 mV/ns,
 vdd 1.9 V), with the gm12 fold nodes 0.1 V under the quad bases, so the quads are saturated and
-take their base current from vcf1. The power-up of the cmfb bench now runs with trtol = 1, which
-brings the step down to 0.33 ns on the edge and runs through at every corner. Each corner then
-took about 72 s in signoff sim at -j 2, with 8 ngspice runs and no retry.
+take their base current from vcf1. The edge itself stays a hazard for the step control, and the
+floating gates only moved it. The power-up of the cmfb bench now runs with trtol = 1, which brings
+the step down to 0.33 ns on the edge and runs through at every corner. Each corner then took
+about 72 s in signoff sim at -j 2, with 8 ngspice runs and no retry. The same power-up with a
+5 ns step limit and the default trtol also ran through at ff_cold, but we did not rely on a step
+sequence that happens to miss the fold.
 
 Note that the boost now comes on in the ramp again, and the X1 overshoot of the all-on power-up
 orders in the swing bench was measured with it on. Any work on that overshoot done on the merged
