@@ -1,5 +1,5 @@
 * gm_cell: current-steering BiCMOS transconductor, i(outp) = -(gm1/2) x v(inp,inn)
-.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vplp vpln vpc vcasp vcasn vnb vnc vdd vss
+.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vplp vpln vpl vpc vcasp vcasn vnb vnc vdd vss
 
 * INPUT PAIR
 * sources at signal ground for a linear V-I, 140 uA each at the vref_x gate level (tt)

@@ -10,11 +10,11 @@ Xpq iqp iqn vcq1 vcq2 vdd vdd eref vnh vdd vss predist
 * gm12 and gmi have crossed inputs for the signs of the state equations. The X2 loop moves the
 * controlled sources of all four cells on X2, because with gm22 left on a fixed level the current
 * that X2's loop cannot move exceeds the sinks at the typical and fast corners.
-Xgmi inn inp x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vof1p vof1n vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm21 x1p x1n x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm22a x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
-Xgm22b x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgmi inn inp x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vof1p vof1n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm21 x1p x1n x2p x2n vcf1 vcf2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm22a x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
+Xgm22b x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
 
 * COMMON-MODE LOOPS
 Xcmfb1 x1p x1n vcm vcm1 ibias vdd vss gm_cmfb
