@@ -35,8 +35,6 @@ ratios 0.1 and 0.9 as its own figure (powerup_settled), which stays a listed mis
 Figures are from the schematic: power-up transients of the whole biquad at tt with the kit's
 mismatch sections (seeds 3 and 8) and at tt without mismatch.
 
-Open: with the final netlist the cmfb bench's power-up in the high range at ss_cold stops with
-'timestep too small' at the predistortion diode (xpf.xd1) 0.69 us into the ramp, while its other
-corners and the startup bench at all four corners run. A 6 um balancing cap instead of 8 um moved
-the stall to ff_cold. The stall is numerical at the VBIC diode, which the swing bench already
-meets, but the cmfb row gives no value at that corner until it is removed.
+The cmfb stall at ss_cold that followed the merge with the F-pole work came from the fold-boost
+gates left floating by the merge, not from the offset loops. The note on the floating fold-boost
+gates gives the cause and the fix.
