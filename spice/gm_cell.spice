@@ -52,8 +52,14 @@ XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
 * FOLD BOOST
 * a fixed 50 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
 * current sets the F pole
-XMB1 tp vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
-XMB2 tn vpl vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+* The gate comes from a copy of the sink master on vnb and vnc, so the boost can never lead the
+* sinks in the ramp. The hv device on vcasn keeps the lv pair under the drain limit.
+XBN bc vnb vss vss sg13_lv_nmos w=1u l=1u                     ; 12.5 uA, half of the sink master
+XBNC bd vnc bc vss sg13_lv_nmos w=1u l=1u
+XBNH vpb vcasn bd vss sg13_hv_nmos w=1u l=0.45u
+XBD vpb vpb vdd vdd sg13_lv_pmos w=1u l=0.18u
+XMB1 tp vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+XMB2 tn vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u
 
 * OUTPUT CASCODES
 * They set the F pole. Each has its own n-well on tp, the source of the fold cascode: on F itself
