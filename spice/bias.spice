@@ -20,6 +20,9 @@ XNH4 vpcl vnh vss vss sg13_hv_nmos w=1u l=1u                  ; 12.5 uA
 XPD3 pdl pdl vdd vdd sg13_lv_pmos w=1u l=0.18u
 XPD4 vpcl vpcl pdl vdd sg13_hv_pmos w=0.8u l=0.45u
 XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
+* Weak pull-up, about 1 uA. vpl has no load in the cells any more, and with a late ibias it
+* floated down to 0.6 V and put 1.69 V across the gate of XPL.
+XPUL vpl vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 
 * CASCODE LEVEL
 * an lv diode at the source density puts the VSG of the mirror diode across every lv PMOS source,
