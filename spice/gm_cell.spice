@@ -50,15 +50,15 @@ XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
 XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
 
 * FOLD BOOST
-* a fixed 50 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
+* a fixed 42 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
 * current sets the F pole
 * The gate comes from a copy of the sink master on vnb and vnc, so the boost can never lead the
 * sinks in the ramp. The hv device on vcasn keeps the lv pair under the drain limit.
-XBN bc vnb vss vss sg13_lv_nmos w=1u l=1u                     ; 12.5 uA, half of the sink master
+XBN bc vnb vss vss sg13_lv_nmos w=1u l=1u                     ; 12 uA, VDS 0.37 V (ss_hot)
 XBNC bd vnc bc vss sg13_lv_nmos w=1u l=1u
-XBNH vpb vcasn bd vss sg13_hv_nmos w=1u l=0.45u
+XBNH vpb vcasn bd vss sg13_hv_nmos w=1u l=0.45u              ; bd at 0.92 V (ss_hot)
 XBD vpb vpb vdd vdd sg13_lv_pmos w=1u l=0.18u
-XMB1 tp vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+XMB1 tp vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u               ; 42 uA (tt), 41 uA (ss_hot)
 XMB2 tn vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u
 
 * OUTPUT CASCODES

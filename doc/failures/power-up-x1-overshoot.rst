@@ -1,16 +1,11 @@
-X1 overshoot in the power-up with every current on (open)
-=========================================================
+X1 overshoot in the power-up with every current on
+===================================================
 
 With the fold boost and the output-cascode well on tp, the swing bench's power-up orders with
-every pin current rising with the supply (order_all_on, order_all_on_low) drive X1 up to about
-2 V near the end of the ramp. The peaks are on gm12: VCE of its quad up to 1.79 V and drain to bulk
-of its output sinks up to 2.11 V (ss_hot), against 1.5 and 1.32 V. The orders with late tuning or
-late bias stay inside the limits, and so do the HD3 runs.
-
-Both changes bring fold current onto X1 earlier in the ramp. The boost is a fixed 50 uA on vpl,
-and the well on tp lowers the threshold of the output cascodes, which the vcasp line then turns on
-sooner (the first cut met the same overshoot with a stronger vcasp sink). At ss_hot, one change at
-a time:
+every pin current on from the start (order_all_on, order_all_on_low) drove X1 up to about 2 V
+near the end of the ramp. The peaks were on gm12: VCE of its quad up to 1.79 V and drain to bulk
+of its output sinks up to 2.11 V (ss_hot), against 1.5 and 1.32 V. On the branch that brought in
+the boost, one change at a time at ss_hot:
 
 ============================================= ========= =========
 netlist                                       VCE (V)   lv (V)
@@ -21,9 +16,70 @@ boost, bulk on vdd                            1.47      1.83
 no boost, bulk on vdd                         1.38      1.19
 ============================================= ========= =========
 
-Without both the F pole falls back towards the first cut and the top of the high range needs more
-of the Q control, so the fix is not settled. The next step is to hold the boost and the vcasp line
-off until the sinks are up in the ramp.
+Cause
+-----
 
-Figures are from the schematic: the swing bench with signoff sim at the four corners, and at ss_hot
-on copies of the netlists for the variants.
+The boost and the well only made the overshoot larger. We traced it in the order_all_on run at
+ss_hot with the currents of gm12, gm21 and both CMFBs saved.
+
+- Up to 0.74 us of the ramp (VDD 2.2 V) both X nodes sit between 0.1 and 0.45 V. The input
+  devices of the cells are then below threshold, so the CM mirror adds nothing to the fold node,
+  and the fixed fold sources cannot beat the 150 uA sinks. Both CMFBs see X far under vref, and
+  the slow path integrates ci up. XNS of the X1 CMFB reached 180 uA against 23 uA settled.
+- Once X crosses vref, the wound slow path keeps the controlled sources at up to 145 uA (59 uA
+  settled). X1 overshoots, and gm21's input devices, driven from X1, take 650 to 720 uA each.
+  The CM mirror cannot follow at that supply (M3/M4 and the mirror outputs drop into triode), so
+  gm21's fold node collapses to 0.45 V, its output cascode turns off, and X2 falls to 0.78 V.
+- With X2 low, gm12's input devices carry under 60 uA, and its fold sources with the wound
+  CMFB give about 14 uA more than the sink. X1 holds near 2 V for about 100 ns, until ci has run
+  down. The state flipped twice more before 1 us.
+
+So the cross loop of X1 and X2 latches for a while in large signal, and the windup of the slow
+CMFB path holds it. The offset loops were alive through the ramp (their outputs track VDD minus
+0.68 V) and play no part. The sinks are up by 0.2 us in these orders, so the boost could not
+reach X before them.
+
+Attempts
+--------
+
+All at ss_hot, order_all_on, on the schematic of this branch (offset loops merged), runs of the
+power-up deck of the swing bench at a 2 ns step with trtol = 1, because with trtol = 7 the two
+first netlists stalled at xpf.xd1 near 0.99 us.
+
+============================================================ ========= =========
+netlist                                                      VCE (V)   lv (V)
+============================================================ ========= =========
+as merged (boost gate on a floating node, boost off)         1.66      2.01
+boost gate from a copy of the sink master                    1.66      1.99
+and M3/M4 cascode and its vcasn replica four times wider     1.55      1.98
+boost copy, slow CMFB path capped                            1.24      1.22
+============================================================ ========= =========
+
+The merge had left the boost gate on the old port name vpl, which is no longer a port of
+gm_cell, so each boost hung on a floating node at about VDD minus 0.23 V and carried nearly no
+current. The wider cascode let M3/M4 follow the input devices (633 against 710 uA), but the
+mirror outputs still ran out of headroom, so it was dropped.
+
+Fix
+---
+
+- The fold boost takes its gate from a diode fed by a copy of the sink master (vnb, vnc), with
+  an hv device on vcasn above the lv pair for its drain limit. The boost is 42 uA at tt and
+  41 uA at ss_hot.
+- The slow path of the CMFB is capped by a long hv NMOS in the source of XNS, biased at 2 uA
+  from the ibias gate and 32 times wider than its diode. In the ramp XNS now stops at 54 to
+  57 uA (ss_hot), and X1 peaks at 1.05 V.
+- With the boost off vpl, the vpl line has no load left in the cells. With a late ibias it
+  floated down to about 0.6 V and put 1.69 V across the gate of XPL (order_late_bias, ss_hot,
+  also on the merged netlist before these changes). A weak pull-up of about 1 uA now holds it
+  at VDD until ibias arrives, and the order peaks at 1.27 V.
+
+Results
+-------
+
+The swing bench at ss_hot with signoff sim after the cap (before the vpl pull-up) gave VCE
+1.24 V and lv 1.22 V in both all-on orders, with no rerun and no retry. The remaining lv miss
+of that run (1.69 V) was XPL in the late-bias orders, fixed by the pull-up. The fpole bench at
+ss_hot gave a ratio of 5.48 (F pole 2.47 GHz, peak 450 MHz) with the boost copy and the cap.
+
+Figures are from the schematic.
