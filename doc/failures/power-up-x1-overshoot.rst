@@ -82,4 +82,33 @@ The swing bench at ss_hot with signoff sim after the cap (before the vpl pull-up
 of that run (1.69 V) was XPL in the late-bias orders, fixed by the pull-up. The fpole bench at
 ss_hot gave a ratio of 5.48 (F pole 2.47 GHz, peak 450 MHz) with the boost copy and the cap.
 
+With every change, the swing bench at the four corners with signoff sim gave these peaks:
+
+========= ================= ================= ============================
+corner    all-on VCE, lv    worst VCE         worst lv
+========= ================= ================= ============================
+tt        1.18, 1.08        1.43 (late tune)  1.345 (late tune)
+ss_hot    1.24, 1.22        1.44 (late tune)  1.27 (late bias)
+ss_cold   1.15, 1.08        1.37 (late tune)  1.37 (late tune, slow)
+ff_cold   1.17, 0.94        1.45 (late tune)  1.43 (late tune, slow)
+========= ================= ================= ============================
+
+The vce_peak row is met at every corner. The vlv_peak row still fails at tt, ss_cold and
+ff_cold, now in the late-tune orders only, and at ss_cold order_late_bias_slow stalled once and
+was run again (swing_reruns 1).
+
+Open: late tuning
+-----------------
+
+On the merged netlist before these changes the late-tune orders already missed (1.35 V at tt,
+1.58 V at ff_cold, both in the ramp). They now peak when the tuning currents arrive, but the
+state that sets them comes earlier. At ff_cold with the tuning pins open X1 stands at 1.33 V
+from about 2.9 us on, with X2 at 0.91 V. The predistortion diodes then hold vcf1 and vcf2 at
+1.24 V, so E of gm12 sits low and its input devices carry 62 to 76 uA, while M3/M4 behind their
+cascode keep about 145 uA and the mirror gives 164 uA to each fold node. The fixed sources and
+the boost alone (38 and 43 uA) then exceed the sink with the mirror surplus, the CMFB is at the
+bottom of its range (XMK 39 uA), and X1 cannot come down. The boost adds its 43 uA to that
+surplus, so a boost that follows the tuning current, or a mirror that follows E rather than the
+cascoded M3/M4 drain, is the next step.
+
 Figures are from the schematic.
