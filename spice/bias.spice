@@ -66,8 +66,9 @@ XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; triode at 0.16 t
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 8 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* About 8 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
 * pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
-* Trimmed from 2.53 um with the live fold boost, which had moved Q = 2 to u = -0.80 at ss_hot.
+* Trimmed from 2.53 um, where the f0 bench found Q = 2 at u = -0.80 (high range, ratio 0.1,
+* ss_hot) once the fold boost was live.
 XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.45u l=1u
 .ends bias
