@@ -97,6 +97,25 @@ The vce_peak row is met at every corner. The vlv_peak row still fails at tt, ss_
 ff_cold, now in the late-tune orders only, and at ss_cold order_late_bias_slow stalled once and
 was run again (swing_reruns 1).
 
+With the boost live, the f0 bench at ss_hot found Q = 2 at u = -0.80 (high range, ratio 0.1),
+just past the q2_control limit of 0.8. The Q offset source was trimmed from 2.53 to 2.45 um,
+which gave these results with signoff sim:
+
+========= ============ ============== ==============
+corner    q2_control   f0_high_max    fpole_ratio
+========= ============ ============== ==============
+tt        0.747        579 MHz        5.43
+ss_hot    0.777        450 MHz        5.48
+ss_cold   0.731        561 MHz        not run
+ff_cold   0.759        664 MHz        not run
+========= ============ ============== ==============
+
+The fpole figures come from the fpole bench run outside signoff sim, because its sign-off entry
+does not list the offset loop cell. After the trim the swing bench at ss_hot stopped with
+"timestep too small" at the bias edge of order_late_bias (3.03 us, xpf.xd1) at both its steps.
+The same deck runs through with trtol = 1 and peaks at 1.24 V (VCE) and 1.27 V (lv). The swing
+figures in the table above are from before the trim.
+
 Open: late tuning
 -----------------
 
