@@ -116,6 +116,11 @@ does not list the offset loop cell. After the trim the swing bench at ss_hot sto
 The same deck runs through with trtol = 1 and peaks at 1.24 V (VCE) and 1.27 V (lv). The swing
 figures in the table above are from before the trim.
 
+With the cap and the trim the cmfb bench gave at least 73.3 degrees at tt and 67.5 degrees at
+ss_hot (limit 55), the startup bench settled in 0.86 us at tt and 0.88 us at ss_hot, and the
+power bench gave 20.2 mW at tt. The cmfb figure at ss_hot and the startup figures are from
+before the trim.
+
 Open: late tuning
 -----------------
 
