@@ -20,6 +20,9 @@ XNH4 vpcl vnh vss vss sg13_hv_nmos w=1u l=1u                  ; 12.5 uA
 XPD3 pdl pdl vdd vdd sg13_lv_pmos w=1u l=0.18u
 XPD4 vpcl vpcl pdl vdd sg13_hv_pmos w=0.8u l=0.45u
 XPL sl vpl vdd vdd sg13_lv_pmos w=2u l=0.18u
+* Weak pull-up, about 1 uA. vpl has no load in the cells any more, and with a late ibias it
+* floated down to 0.6 V and put 1.69 V across the gate of XPL.
+XPUL vpl vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 
 * CASCODE LEVEL
 * an lv diode at the source density puts the VSG of the mirror diode across every lv PMOS source,
@@ -63,8 +66,9 @@ XNH3 vcasp vnh vss vss sg13_hv_nmos w=1u l=1u                 ; triode at 0.16 t
 XPDN vcasp vdd vss vss sg13_hv_nmos w=0.3u l=20u
 
 * Q OFFSET
-* 7.2 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
+* About 8 uA into the vc1 diode of the Q predistortion sets where Q = 2 falls in the Q control. The Q
 * pins move the diode pair by 10 uA either way, so a micro-ampere here shifts the control by 0.1.
-* With the offset loops in, 8.2 uA put Q = 2 at u = -0.80 at ratio 0.1 (ss_hot).
-XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.22u l=1u
+* Trimmed from 2.53 um, where the f0 bench found Q = 2 at u = -0.80 (high range, ratio 0.1,
+* ss_hot) once the fold boost was live.
+XP8 qoff ibias vdd vdd sg13_hv_pmos w=2.45u l=1u
 .ends bias
