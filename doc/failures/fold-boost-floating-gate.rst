@@ -35,7 +35,7 @@ Fix
 
 vpl goes back into the port list of gm_cell, after vpln, and the five gm instances in the top
 cell get vpl in that position. The figures below come from a copy of the merged netlist with this
-fix, which the netlist now carries.
+fix.
 
 =================  ===================  =============  ====================
 corner             startup settle (us)  CM error (mV)  cmfb least PM (deg)
