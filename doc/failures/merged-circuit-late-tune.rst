@@ -22,8 +22,8 @@ fixes unless noted):
 - bandpass_mc: every sample at or above 9 dB at ratio 0.5 and 0.9 in both ranges, and 16 of 24
   values at ratio 0.1 under 9 dB (worst 1.48 dB). At ratio 0.1 the gain mismatch of the
   single-instance quads remains, which no offset loop removes.
-- Q = 2 used the Q control within 0.71 to 0.78 of its ends at ratio 0.1 over the four corners
-  (f0 bench).
+- The largest |u| used for Q = 2 at the four f0 points was 0.731 to 0.777 over the four corners
+  (f0 bench, after the last power-up fixes), against 0.99 for the first cut.
 
 Why it was not taken
 --------------------
