@@ -168,9 +168,12 @@ Review of the first cut
 
 The first cut met every corner row on the schematic. Its review ran short single-corner
 simulations of the netlists, benches and measurement code, and a whole CI run on a clean clone,
-and found where it is not yet a product. The figures in the fix column come from `signoff sim`
-runs of single benches on the schematic while the fix was made; the README table holds those of
-the last whole run.
+and found where it is not yet a product. The measurement repairs (R3.4 to R3.8, R3.11, R3.12) are
+in the product. The circuit fixes (R3.1 to R3.3, R3.9, R3.10) were designed and merged, but the
+merged netlist missed vlv_peak in the late-tune power-up, so the product netlist is still the
+first cut and those rows stay open. The figures in the fix column come from `signoff sim` runs of
+single benches on the schematic while the fix was made; the README table holds those of the last
+whole run.
 
 .. list-table::
    :header-rows: 1
@@ -186,39 +189,34 @@ the last whole run.
        0.1, and at 0.1 one side of X1 reaches 1.73 V. Every offset current at X2 appears at X1
        divided by Gm21, which falls with x.
      - serious
-     - Two slow offset loops (block offset_loop). One senses X1 and trims the fixed fold sources
-       of the four X2 cells by up to +-240 uA, the other senses X2 and trims those of gm12 by up to
-       +-60 uA, because one loop alone left X2 0.33 V off at ratio 0.1. Each integrates on a MIM
-       capacitor tied to a reference node, with a clamp against windup in the power-up. With both
-       loops X1 and X2 sit within 11 mV in all 16 offset samples at ratio 0.1, 0.5 and 0.9, and
-       the largest lv voltage is 0.94 V (tt). The loops cost about 6 % of f0. bandpass_mc stays
-       open: the rest is the gain mismatch of the single-instance quads at ratio 0.1, which an
-       offset loop cannot remove, and a power-up made straight at ratio 0.1 does not settle in 6
-       of 16 samples (signoff/pending).
+     - Open. Two slow offset loops were designed (one senses X1 and trims the fixed fold sources
+       of the four X2 cells by up to +-240 uA, the other senses X2 and trims those of gm12), and
+       with them X1 and X2 sat within 11 mV in all 16 offset samples at ratio 0.1, 0.5 and 0.9.
+       They are in the merged netlist of commit 2e8d558, which is not the product netlist because
+       it misses vlv_peak in the late-tune power-up (note on the merged circuit). Even there,
+       bandpass_mc missed at ratio 0.1 from the gain mismatch of the single-instance quads.
      - offset (X1, X2 and the lv peak per sample at three ratios, own rows vlv_offset_mc and
-       offset_powerup_mc); offset_loop (own rows offset_loop_pm and offset_loop_crossover);
-       bandpass at ratio 0.1, 0.5 and 0.9 in both ranges, corners and samples
+       offset_powerup_mc); bandpass at ratio 0.1, 0.5 and 0.9 in both ranges, corners and
+       samples; signoff/pending
    * - R3.2
      - The F pole lies about 2.3 times above the highest f0, so the response at the top of the
        high range carries 46 degrees of extra lag, the fit's f0 sits 10 to 14 % under the peak and
        the high-Q end nearly oscillates at the fast-hot crossing.
      - serious
-     - The output cascode XMO has its own n-well on tp with F on its shared diffusion, and
-       carries 150 uA (a fixed 50 uA fold boost and 150 uA sinks). A well on F itself lost gmb
-       and gave 2.25 against 2.8 GHz, and the fold cascode in its own well broke the X1 CM loop.
-       The lead resistors are 10 um on smaller fixed capacitors, and each buffer input has an
-       R-C compensator for the followers' negative input conductance. F counts 22.7 fF at tt:
-       quad collectors 2.8, fold cascode drain 5.5, output cascode 9.3, wire 5.0 (AC reading
-       20.9 fF against 0.6 mS). F pole over the peak 4.98 to 5.23 at the four corners.
-     - fpole (own row fpole_ratio, at least 3.5); f0 and q; qends
+     - Open. The F pole is now measured against the response peak (fpole bench). In the merged
+       netlist of commit 2e8d558 the output cascode had its own n-well on tp and 150 uA, with a
+       fold boost, 10 um lead resistors and a compensated buffer input, and the ratio reached
+       5.25 to 5.48. That netlist is not the product netlist (note on the merged circuit). F was
+       counted there at 22.7 fF at tt: quad collectors 2.8, fold cascode drain 5.5, output
+       cascode 9.3, wire 5.0 (AC reading 20.9 fF against 0.6 mS).
+     - fpole (own row fpole_ratio, at least 3.5); f0 and q; qends; signoff/pending
    * - R3.3
      - Q = 2 at ratio 0.1 needs the Q control at its end (u = -0.99) at every corner.
      - serious
-     - The Q pins are shunted to a tenth in the Q predistortion. The Q diodes' common part and a
-       0.13 (I1 - I2) tracking part come from the tuning pins, a cross-coupled npn pair with a
-       0.48 (I1 - I2) tail makes the Q control act about x times as hard, and an 8.2 uA offset
-       places Q = 2. The control used for Q = 2 lies between -0.74 and +0.59 at the four f0 points
-       of every corner, and +0.70 at the fast-hot crossing, where the least 1/Q is 0.129.
+     - Open. The f0 bench prints the largest |u| used for Q = 2, held by a row. A Q predistortion
+       with the Q pins shunted to a tenth, a common part and tracking from the tuning pins, and a
+       cross-coupled gain pair brought it to 0.73 to 0.78 over the four corners in the merged
+       netlist of commit 2e8d558, which is not the product netlist. The first cut needs 0.99.
      - f0 (own row q2_control); bandpass (own rows q2_control_bandpass and q2_control_mc);
        qends (q_control_stable)
    * - R3.4
@@ -266,17 +264,17 @@ the last whole run.
      - The well junctions of the CMFB sense resistors, the follower wells and the top-level
        wires carried no load.
      - serious
-     - Estimated well junctions on tp (8 fF), on each buffer output (14 fF) and a section of
-       top-level wire loads (0.1 fF/um). The 170 fF sense-well junction of the CMFB is not in the
-       schematic: on the sense node it cut the CM loop margin to 60 deg and stalled three
-       corners, on vref it gave 51 deg at ff_cold. It stays open for the drawn CMFB.
-     - q and cmfb at four corners; cmfb_sense_well (signoff/pending)
+     - Open. Estimated well junctions, buffer well loads and a section of top-level wire loads
+       were added in the merged netlist of commit 2e8d558 only. The 170 fF sense-well junction of
+       the CMFB cut the CM loop margin to 51 to 60 deg and stalled power-ups there, so it needs a
+       design change as well.
+     - q and cmfb at four corners; signoff/pending
    * - R3.10
      - Comments disagreed with the operating point and many sizes had no reason.
      - minor
-     - Comments in bias, predist, buffer, capbank, gm_cell and offset_loop state the operating
-       point at tt and ss_cold. Two sinks that sit in triode are listed as open.
-     - reading of the netlists; xmt_triode_ss_cold and vcasp_replica_triode (signoff/pending)
+     - Open for the product netlist. The comments of the merged netlist state its operating point
+       at tt and ss_cold, and they come back with it.
+     - reading of the netlists; signoff/pending
    * - R3.11
      - The input noise misses the 15 nV/rtHz stretch row by a factor of about 12.
      - minor
