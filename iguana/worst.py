@@ -14,14 +14,7 @@ def worst(values, row, labels=None):
     """
     if row not in ("min", "max"):
         raise WorstCaseError(f"row must be 'min' or 'max', not {row!r}")
-    values = list(values)
-    if not values:
-        raise WorstCaseError("no values to pick from")
-    labels = list(range(len(values))) if labels is None else list(labels)
-    if len(labels) != len(values):
-        raise WorstCaseError(f"{len(values)} values but {len(labels)} labels")
-
-    _check(values, labels)
+    values, labels = _prepare(values, labels)
     pick = min if row == "min" else max
     index = pick(range(len(values)), key=lambda position: values[position])
     return float(values[index]), labels[index]
@@ -33,13 +26,7 @@ def worst_of_row(values, minimum=None, maximum=None, labels=None):
     A row with no limit (a reported figure) gives its largest magnitude. Returns the value and
     its label as worst() does, the first of equal margins winning.
     """
-    values = list(values)
-    if not values:
-        raise WorstCaseError("no values to pick from")
-    labels = list(range(len(values))) if labels is None else list(labels)
-    if len(labels) != len(values):
-        raise WorstCaseError(f"{len(values)} values but {len(labels)} labels")
-    _check(values, labels)
+    values, labels = _prepare(values, labels)
     for name, limit in (("minimum", minimum), ("maximum", maximum)):
         if limit is not None and (isinstance(limit, bool) or not isinstance(limit, numbers.Real)
                                   or math.isnan(limit)):
@@ -61,10 +48,17 @@ def worst_of_row(values, minimum=None, maximum=None, labels=None):
     return float(values[index]), labels[index]
 
 
-def _check(values, labels):
+def _prepare(values, labels):
+    values = list(values)
+    if not values:
+        raise WorstCaseError("no values to pick from")
+    labels = list(range(len(values))) if labels is None else list(labels)
+    if len(labels) != len(values):
+        raise WorstCaseError(f"{len(values)} values but {len(labels)} labels")
     for value, label in zip(values, labels):
         # Reject bool explicitly, because it passes as an int
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise WorstCaseError(f"value {value!r} at {label!r} is not a number")
         if math.isnan(value):
             raise WorstCaseError(f"value at {label!r} is NaN")
+    return values, labels
