@@ -89,8 +89,8 @@ run named above the table. No block is drawn yet, so nothing here is from an ext
 Rows that are not met, and the parts that are not built, are listed in `signoff/pending` with
 their reasons. The run was `bash .ci/run` on a clean clone with an empty HOME (656 s wall time on
 8 cores). It ended SIGNOFF FAIL on two rows that the pending list of that commit lacked
-(retries_offset, and offset_powerup_mc listed though met); the next commit mends the list and
-changes nothing else that the run reads. The bandpass_mc, bandpass_at_q2_mc, q2_control_mc and
+(retries_offset, and offset_powerup_mc listed though met); the later commits mend the list and
+change nothing that a bench reads. The bandpass_mc, bandpass_at_q2_mc, q2_control_mc and
 retries_bandpass_mc cells are empty because 8 of the 12 mismatch samples ended the bandpass bench
 before it printed, which those rows count as failed.
 
