@@ -27,3 +27,6 @@ power-up at ff_cold in the same way and was taken out as well.
 
 Figures are from the schematic: the cmfb, startup and offset_loop benches with signoff sim at the
 corners named, with the offset loops in place.
+
+The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
+which is still the first cut (note on the merged circuit of the first-cut review).

@@ -125,3 +125,6 @@ net damping of Gm22a and Gm22b, scatters by tens of percent. That needs quads of
 instances (with the F pole raised first, see attempt 1) or a Q control with more range, not an
 offset loop.
 
+
+The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
+which is still the first cut (note on the merged circuit of the first-cut review).

@@ -136,3 +136,6 @@ surplus, so a boost that follows the tuning current, or a mirror that follows E 
 cascoded M3/M4 drain, is the next step.
 
 Figures are from the schematic.
+
+The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
+which is still the first cut (note on the merged circuit of the first-cut review).
