@@ -126,5 +126,5 @@ instances (with the F pole raised first, see attempt 1) or a Q control with more
 offset loop.
 
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The offset loops of the later attempts are in the merged netlist of commit 2e8d558. It is not the
+product netlist, which is still the first cut (note on the merged circuit of the first-cut review).
