@@ -23,7 +23,7 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit 39f90f0, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 4214fe1, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
@@ -87,12 +87,12 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 39f90f0, schematic netli
 Every figure above comes from the schematic (transistors of the kit, estimated wire loads), in the
 run named above the table. No block is drawn yet, so nothing here is from an extracted layout.
 Rows that are not met, and the parts that are not built, are listed in `signoff/pending` with
-their reasons. The run was `bash .ci/run` on a clean clone with an empty HOME (656 s wall time on
-8 cores). It ended SIGNOFF FAIL on two rows that the pending list of that commit lacked
-(retries_offset, and offset_powerup_mc listed though met); the later commits mend the list and
-change nothing that a bench reads. The bandpass_mc, bandpass_at_q2_mc, q2_control_mc and
-retries_bandpass_mc cells are empty because 8 of the 12 mismatch samples ended the bandpass bench
-before it printed, which those rows count as failed.
+their reasons. The run was `bash .ci/run` on a clean clone with an empty HOME, which ended
+SIGNOFF OPEN in 760 s of wall time on 8 cores. The bandpass_mc, bandpass_at_q2_mc, q2_control_mc
+and retries_bandpass_mc cells are empty because 8 of the 12 mismatch samples ended the bandpass
+bench before it printed, which those rows count as failed. The product netlist is still the first
+cut. The circuit fixes of the first-cut review were merged and measured, but not taken into the
+product (doc/failures/merged-circuit-late-tune.rst).
 
 ## Sign-off
 
