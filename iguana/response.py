@@ -126,11 +126,7 @@ class SettledBiquad:
     def _detail(self, setting, frequency, response):
         """A fine sweep over 20 % either side of the magnitude peak, for a narrow -3 dB band."""
         peak = float(frequency[int(np.argmax(np.abs(response)))])
-        body = "\n".join([
-            bench.pins(setting), bench.dut(),
-            bench.input_source("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
-            bench.control(f"ac dec {DETAIL_POINTS} {peak / 1.2:.6g} {peak * 1.2:.6g}",
-                          "write %RAW% v(outp) v(outn)")])
+        body = bench.ac_body(setting, peak / 1.2, peak * 1.2, DETAIL_POINTS)
         plots, _ = self.run(f"ac_{self.context.runs}", f"peak detail {setting.label}", setting, body)
         plot = plots[0]
         return plot.scale.real, plot["v(outp)"] - plot["v(outn)"]
