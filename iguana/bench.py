@@ -9,7 +9,7 @@ from .rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "iguana_biquad.spice"
-CELLS = ["bias", "gm_cell", "gm_cmfb", "predist", "capbank", "buffer"]
+CELLS = ["bias", "gm_cell", "gm_cmfb", "offset_loop", "predist", "capbank", "buffer"]
 KIT_MODELS = "libs.tech/ngspice/models"
 
 # CORNERS

@@ -1,12 +1,14 @@
 * capbank: fixed and range-switched capacitance of one X node pair, with phase-lead resistors
-.subckt capbank xp xn range vdd vss cfix=8u csw=16u
+.subckt capbank xp xn range vdd vss cfix=8u csw=16u rlead=10u
 
 * FIXED
-* the series resistor adds a zero that cancels the phase lag of the F pole
+* The series resistor (rppd, 2.6 kohm at the 10 um of the biquad) makes the fixed capacitor lossy at the top of
+* the high range. Its loss damps against the phase lag of the F poles, and its effective capacitance
+* falls there, which lifts f0(0.9). In the low range the switched capacitor hides it.
 XCFP xp lp cap_cmim w={cfix} l={cfix}
 XCFN xn ln cap_cmim w={cfix} l={cfix}
-XRLP lp vss vss rppd w=1u l=7.5u
-XRLN ln vss vss rppd w=1u l=7.5u
+XRLP lp vss vss rppd w=1u l={rlead}
+XRLN ln vss vss rppd w=1u l={rlead}
 
 * SWITCHED
 XCSP xp bp cap_cmim w={csw} l={csw}

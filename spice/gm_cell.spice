@@ -1,13 +1,13 @@
 * gm_cell: current-steering BiCMOS transconductor, i(outp) = -(gm1/2) x v(inp,inn)
-.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vpl vpc vcasp vcasn vnb vnc vdd vss
+.subckt gm_cell inp inn outp outn vc1 vc2 vcmfb vplp vpln vpl vpc vcasp vcasn vnb vnc vdd vss
 
 * INPUT PAIR
-* sources at signal ground for a linear V-I, 150 uA each at the vref_x gate level
+* sources at signal ground for a linear V-I, 140 uA each at the vref_x gate level (tt)
 XM1 e1 inp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 XM2 e2 inn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 
 * BLEEDS
-* About 1 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
+* About 2 uA each. While the ramp still holds X and the inputs low, E would follow the bases and the
 * joined M3/M4 drain its cascode gate, both past the lv drain limit.
 XB1 e1 vnb vss vss sg13_lv_nmos w=0.3u l=3u
 XB2 e2 vnb vss vss sg13_lv_nmos w=0.3u l=3u
@@ -30,37 +30,61 @@ XMC34 m34 vcasn e34 vss sg13_hv_nmos w=4u l=0.45u ng=4       ; holds the joined 
 
 * COMMON-MODE MIRROR
 * lv PMOS for speed: the mirror must keep pace with the quad, or the cell gains common mode at f0.
-* With a plain diode input the mirror gain stays under one, also in overload, so every cell has an
-* inverting CM gain of about 15 % of gm1 and X1 and X2 cannot latch high.
-XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 8
+* The outputs are 1.15 times the diode, so each side takes 167 uA into the fold node from 145 uA of
+* M3 and M4 (tt). That ratio holds the residual CM gain of the cell near zero.
+XMP0 m34 m34 vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4           ; gm/ID 7.8
 XMP1 tp m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 XMP2 tn m34 vdd vdd sg13_lv_pmos w=13.8u l=0.18u ng=4
 
 * FOLD SOURCES
-* fixed 50 uA and a CMFB-controlled 50 uA against the 100 uA sink, so a dead loop leaves X low.
-* The controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
-* times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12.
-XMF1 tp vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
-XMF2 tn vpl vdd vdd sg13_lv_pmos w=2.3u l=0.18u
-XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
+* A fixed and a CMFB-controlled source against the 100 uA sink, so a dead loop leaves X low. The
+* controlled half is large because the CM conductance of the loop is at most gm/ID of its pair
+* times this current, and X1 needs about 150 uS against the CM gain of gm21 and gm12. The fixed
+* sources take their gates from the offset loop of the other X node (vplp, vpln), which moves
+* them apart by up to 60 uA. At tt, mid tuning, without mismatch all four sit in saturation.
+XMF1 tp vplp vdd vdd sg13_lv_pmos w=2.3u l=0.18u               ; 33 uA
+XMF2 tn vpln vdd vdd sg13_lv_pmos w=2.3u l=0.18u
+XMK1 tp vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u                ; 44 uA
 XMK2 tn vcmfb vdd vdd sg13_lv_pmos w=4u l=0.18u
 XMT1 fp vpc tp vdd sg13_hv_pmos w=16u l=0.45u ng=4            ; one drain on F
 XMT2 fn vpc tn vdd sg13_hv_pmos w=16u l=0.45u ng=4
 
+* FOLD BOOST
+* a fixed 42 uA more into each fold node, taken by the 150 uA sinks, because the output cascode
+* current sets the F pole
+* The gate comes from a copy of the sink master on vnb and vnc, so the boost can never lead the
+* sinks in the ramp. The hv device on vcasn keeps the lv pair under the drain limit.
+XBN bc vnb vss vss sg13_lv_nmos w=1u l=1u                     ; 12 uA, VDS 0.37 V (ss_hot)
+XBNC bd vnc bc vss sg13_lv_nmos w=1u l=1u
+XBNH vpb vcasn bd vss sg13_hv_nmos w=1u l=0.45u              ; bd at 0.92 V (ss_hot)
+XBD vpb vpb vdd vdd sg13_lv_pmos w=1u l=0.18u
+XMB1 tp vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u               ; 42 uA (tt), 41 uA (ss_hot)
+XMB2 tn vpb vdd vdd sg13_lv_pmos w=3.5u l=0.18u
+
 * OUTPUT CASCODES
-XMO1 outp vcasp fp vdd sg13_hv_pmos w=10u l=0.45u ng=2
-XMO2 outn vcasp fn vdd sg13_hv_pmos w=10u l=0.45u ng=2
+* They set the F pole. Each has its own n-well on tp, the source of the fold cascode: on F itself
+* the well costs gmb and adds its junction to F (2.25 against 2.8 GHz), while tp keeps gmb and
+* lowers the threshold from 1.14 to 1.03 V. F is on the shared middle diffusion, so the terminals
+* are written drain first from F.
+XMO1 fp vcasp outp tp sg13_hv_pmos w=10u l=0.45u ng=2        ; 150 uA
+XMO2 fn vcasp outn tn sg13_hv_pmos w=10u l=0.45u ng=2
 
 * OUTPUT SINKS
-* cascoded and long, over 2 Mohm, because four cell outputs on X2 must damp less than 0.02 Gm at x = 1
-XMN1 np vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC1 outp vnc np vss sg13_lv_nmos w=8u l=1u ng=4
-XMN2 nn vnb vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMNC2 outn vnc nn vss sg13_lv_nmos w=8u l=1u ng=4
+* cascoded and long, 150 uA each, so four cell outputs on X2 damp little
+XMN1 np vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC1 outp vnc np vss sg13_lv_nmos w=12u l=1u ng=6
+XMN2 nn vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMNC2 outn vnc nn vss sg13_lv_nmos w=12u l=1u ng=6
 
 * ESTIMATED WIRE LOADS
-CWFP fp vss 3f
-CWFN fn vss 3f
+CWFP fp vss 5f                                                ; about 40 um from the quad to the cascode well
+CWFN fn vss 5f
 CWXP outp vss 4f
 CWXN outn vss 4f
+
+* ESTIMATED WELL JUNCTIONS
+* the 7.2 x 4 um n-well of XMO; 8 fF is the kit's deep n-well diode of that area and perimeter
+* at 2.6 V, because the kit models no plain n-well junction
+CWTP tp vss 8f
+CWTN tn vss 8f
 .ends gm_cell

@@ -45,7 +45,14 @@ XMD dd vref t3 vdd sg13_hv_pmos w=0.5u l=4u
 XND dd dd vss vss sg13_hv_nmos w=0.5u l=2u
 XNC ci dd vss vss sg13_hv_nmos w=0.5u l=2u
 XCI ci vss cap_cmim w=12u l=12u
-XNS vcmfb ci vss vss sg13_hv_nmos w=6u l=1u
+XNS vcmfb ci sl vss sg13_hv_nmos w=6u l=1u                   ; 23 uA (ss_hot)
+
+* SLOW PATH LIMIT
+* Caps the slow path near 55 uA (ss_hot). While the supply ramp holds X under vref, ci winds up,
+* and without the cap XNS reached 180 uA and held X1 near 2 V for 100 ns after it crossed vref.
+XT4 nl vpb vdd vdd sg13_hv_pmos w=0.64u l=1u                 ; 2 uA
+XNL0 nl nl vss vss sg13_hv_nmos w=0.5u l=2u
+XNL sl nl vss vss sg13_hv_nmos w=16u l=2u
 
 * OUTPUT
 * the diode that the controlled fold sources mirror one to one
