@@ -34,15 +34,16 @@ LATE_AT = 3e-6
 # With the tuning pins open the f0 predistortion diodes carry only their 3.3 uA hold current. At
 # ff_cold both common modes then rise 0.4 V in about 15 ns at 0.51 us of the ramp, the default
 # trtol of 7 lets the 2 ns steps jump that edge, and Newton fails at xpf.xd1. trtol = 1 makes
-# the step follow the edge. The late bias orders keep trtol = 7, because with trtol = 1 they
-# spend 0.1 ps steps on the bias edge.
+# the step follow the edge. The other orders run at trtol = 3: with the default the late bias
+# orders stalled at the same diode in the bias edge at tt and ss_cold (3.03 and 3.18 us), and at
+# trtol = 1 they spend 0.1 ps steps on that edge (47 s against 19 s at trtol = 3, ss_cold).
 ORDERS = {                    # low range, late sources, their edge, stop time, trtol
-    "order_all_on": (False, (), 0, 3e-6, 7),
-    "order_all_on_low": (True, (), 0, 3e-6, 7),
+    "order_all_on": (False, (), 0, 3e-6, 3),
+    "order_all_on_low": (True, (), 0, 3e-6, 3),
     "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 5e-6, 1),
     "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 5.5e-6, 1),
-    "order_late_bias": (False, ("Iib",), 10e-9, 5e-6, 7),
-    "order_late_bias_slow": (False, ("Iib",), 1e-6, 5.5e-6, 7),
+    "order_late_bias": (False, ("Iib",), 10e-9, 5e-6, 3),
+    "order_late_bias_slow": (False, ("Iib",), 1e-6, 5.5e-6, 3),
 }
 
 INSTANCE = bench.dut().splitlines()[0]

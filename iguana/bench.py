@@ -217,15 +217,17 @@ def net_names(plot):
     return names
 
 
-def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=None):
+def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
     """Powers the biquad up in a transient and returns .nodeset lines of its end state.
 
     The DC solver of ngspice often fails on the whole biquad from its own first guess, while a
     supply ramp always lands on the working point; the nodesets then steer the operating point.
-    trtol = 1 makes the step follow the CM edge near the end of the ramp, where the default can
-    stall at the predistortion diode, at about twice the run time.
+    With the default trtol of 7 the step can jump the CM edge near the end of the ramp (X rises
+    0.25 V in 4 ns at 0.55 us at ff_cold), and Newton then fails at the predistortion diode.
+    trtol = 3 follows that edge; at ff_cold it ran 26 s against 35 s for a run that the default
+    did not stall. trtol = 1 follows it too, at 30 s.
     """
-    options = [] if trtol is None else [f".option trtol={trtol:g}"]
+    options = [f".option trtol={trtol:g}"]
     body = "\n".join([
         pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(), *options,
         control(f"tran 10n {stop:.6g} {stop - 50e-9:.6g}", "write %RAW% all")])

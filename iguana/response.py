@@ -13,9 +13,11 @@ DETAIL_POINTS = 1000           # a decade, so a band of Q = 100 holds four point
 class SettledBiquad:
     """AC runs of the whole biquad, each from the power-up state of the same range at Q control 0.
 
-    The power-up always runs at the middle of the Q control, because at the high-Q end a
-    mismatch sample can be unstable and its transient then ends latched with X1 at a rail.
-    Nodesets from such a state steer the operating point onto the latched solution.
+    The power-up runs at the middle of the Q control, because at the high-Q end a mismatch
+    sample can be unstable and its transient then ends latched with X1 at a rail. Nodesets from
+    such a state steer the operating point onto the latched solution. The low-Q end (control +1,
+    the Q pin iqn open) has a power-up of its own: at ss_hot the operating point there was not
+    found from the nodesets of the middle, and that end damps the most, so it cannot latch.
     """
 
     # The sweep starts at 100 kHz, because at ratio 0.1 in the low range the low-Q end of the Q
@@ -36,11 +38,15 @@ class SettledBiquad:
         return self.context.retries
 
     @staticmethod
-    def key(setting):
-        return astuple(replace(setting, ratio=0.0, q_control=0.0))
+    def settled_control(setting):
+        return 1.0 if setting.q_control >= 1.0 else 0.0
+
+    @classmethod
+    def key(cls, setting):
+        return astuple(replace(setting, ratio=0.0, q_control=cls.settled_control(setting)))
 
     def settle(self, setting):
-        middle = replace(setting, q_control=0.0)
+        middle = replace(setting, q_control=self.settled_control(setting))
         self.nodesets[self.key(setting)] = bench.settle(self.context, middle,
                                                         name=f"settle_{self.context.runs}")
         return self.nodesets[self.key(setting)]

@@ -24,8 +24,8 @@ Xcmfb2 x2p x2n vcm vcm2 ibias vdd vss gm_cmfb
 * X1 carries the offset current on X2 over Gm21 and X2 the one on X1 over Gm12, both large at low
 * ratio. Each loop senses one node and trims the fixed fold sources on the other. The X2 loop
 * senses across, because gm12 has crossed inputs.
-Xofs1 x1p x1n vof2p vof2n ibias vnh vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
-Xofs2 x2n x2p vof1p vof1n ibias vnh vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=30u
+Xofs1 x1p x1n vof2p vof2n ibias vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
+Xofs2 x2n x2p vof1p vof1n ibias vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=30u
 
 * CAPACITORS
 Xcb1 x1p x1n range vdd vss capbank cfix=7u csw=16.4u rlead=10u

@@ -1,5 +1,5 @@
 * offset_loop: slow integrator from the differential level of one X node to the fixed fold sources of the other
-.subckt offset_loop x1p x1n vofp vofn vpb vnh vdd vss wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
+.subckt offset_loop x1p x1n vofp vofn vpb vnh itp itn vdd vss wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
 
 * SENSE
 * Degenerated hv PMOS pair, each device in its own well on its source, so its gate capacitance is
@@ -51,8 +51,21 @@ XFB vss rf gb gb sg13_hv_pmos w=2u l=1u
 XNA vofp ga na vss sg13_hv_nmos w=4u l=1u                     ; 28.9 uA, vds 1.86 V
 XNB vofn gb nb vss sg13_hv_nmos w=4u l=1u
 XRAB na nb na rhigh w=0.5u l={lab}
-XTA na vnh vss vss sg13_hv_nmos w={wtail} l=1u                ; 28.9 uA at vds 0.79 V with wtail 2.4u
-XTB nb vnh vss vss sg13_hv_nmos w={wtail} l=1u
+XTA na vnh ta vss sg13_hv_nmos w={wtail} l=1u                ; 28.9 uA at vds 0.79 V with wtail 2.4u
+XTB nb vnh tb vss sg13_hv_nmos w={wtail} l=1u
+XSA ta vnt vss vss sg13_hv_nmos w=8u l=1u                     ; on only with the tuning current
+XSB tb vnt vss vss sg13_hv_nmos w=8u l=1u
+
+* TAIL SWITCH FROM THE TUNING PINS
+* With the tuning pins open the quads steer nothing, the loop from this X node through the other
+* and back is broken, and a loop left on drives both nodes apart to the rails. The wide devices
+* under the tails take their gate from a quarter of each tuning pin current, as the
+* predistortion's pin diodes see it, so they turn the tails off while the tuning current is
+* missing and sit in triode under the tails once it is there. The tails' current still follows
+* vnh, as the bias comes up.
+XTP vnt itp vdd vdd sg13_hv_pmos w=2u l=1u                    ; I1 / 4
+XTN vnt itn vdd vdd sg13_hv_pmos w=2u l=1u                    ; I2 / 4
+XNT vnt vnt vss vss sg13_hv_nmos w=2u l=1u                    ; 25 uA, as vnh's master
 
 * FOLD SOURCE GATES
 * Each diode matches one fold source, and with the fixed sink and one tail it sets the 33 uA that

@@ -117,6 +117,16 @@ def test_power_up_runs_at_mid_q_once_per_range():
     assert biquad.runs == 6
 
 
+def test_low_q_end_has_a_power_up_of_its_own():
+    context = FakeContext()
+    biquad = SettledBiquad(context)
+    biquad.measure(bench.Setting(ratio=0.5, q_control=1.0))
+    biquad.measure(bench.Setting(ratio=0.2, q_control=1.0))
+    biquad.measure(bench.Setting(ratio=0.5, q_control=0.99))
+    assert context.settled == [1.0, 0.0]
+    assert biquad.retries == 0
+
+
 def test_failed_run_powers_up_at_its_own_setting():
     context = FakeContext(failures=1)
     biquad = SettledBiquad(context)
