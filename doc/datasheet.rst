@@ -70,13 +70,16 @@ Controls
 
 - The tuning ends are x = 0.1 and x = 0.9. Gm of the f0 cells is linear in x, and f0 follows it
   up to the lift that the node conductances give at x = 0.1.
-- u = -1 gives the highest Q and u = +1 the lowest. At u = -1 a fixed 100 uA inside the block
-  cancels iqn, and the least damping is 0.22 (I1 - I2) of the f0 tuning current, so the high-Q end
-  stays stable over the whole tuning range. Q = 2 is reached at every tuning end of both ranges at
-  every corner, at u near -0.99 for x = 0.1 and -0.4 to -0.7 for x = 0.9.
+- u = -1 gives the highest Q and u = +1 the lowest. The Q pins move the Q predistortion by a tenth
+  of their current, around a common part and a tracking part of 0.13 (I1 - I2) from the tuning
+  pins, and a cross-coupled npn pair makes the control act about x times as hard at the top of
+  the tuning. Q = 2 is reached with u between about -0.8 and +0.6 at every tuning end of both
+  ranges (f0 bench, schematic, signoff sim runs at the four corners).
 - A missing iqp or iqn lands on the damped side (qends bench).
 - The pins may come up in any order. The supply-ramp runs of the swing bench cover every current
   present from the start, the tuning currents arriving 2 us late, and ibias arriving 2 us late.
+  While the tuning currents are missing the offset loops are switched off and X1 and X2 rest
+  balanced.
 
 Capacitors
 ----------
@@ -89,21 +92,25 @@ Capacitors
      - C_sw (cap_cmim, low range)
      - lead resistor
    * - X1
-     - 8.2 um x 8.2 um
+     - 7 um x 7 um
      - 16.4 um x 16.4 um
-     - rppd 1 um x 7.5 um
+     - rppd 1 um x 10 um
    * - X2
-     - 7.2 um x 7.2 um
+     - 5.3 um x 5.3 um
      - 16.4 um x 16.4 um
-     - rppd 1 um x 7.5 um
+     - rppd 1 um x 10 um
 
 X2 carries the buffer and three more cell outputs than X1, so its fixed capacitor is smaller.
 
 Known limits of this cut
 ------------------------
 
-- Under fixed-seed mismatch the differential offset at X1 reaches about 0.5 V in some samples, which
-  compresses gm21 and caps Q near 1 there, so the mismatch selectivity row is not met.
-- Input noise is about 160 to 190 nV/rtHz at 200 MHz, dominated by the quads and the CM-mirror
-  outputs, against the 15 nV/rtHz stretch row.
+- Two slow offset loops hold X1 and X2 within about 12 mV under mismatch, but at ratio 0.1 the gain
+  mismatch of the quads (the kit draws a 10 % area error for each npn13G2 instance) still scatters
+  Q and selectivity in some samples, so the mismatch selectivity row is not met there.
+- The CMFB sense resistors' n-well junction (about 170 fF) is not in the netlist yet.
+- A power-up made straight at ratio 0.1 does not settle in some mismatch samples. Power up at mid
+  tuning, then tune.
+- Input noise is far above the 15 nV/rtHz stretch row, dominated by the quads and the CM-mirror
+  outputs.
 - No block is drawn yet, and no Verilog-A model exists yet.

@@ -168,11 +168,12 @@ Review of the first cut
 
 The first cut met every corner row on the schematic. Its review ran short single-corner
 simulations of the netlists, benches and measurement code, and a whole CI run on a clean clone,
-and found where it is not yet a product. The measurement repairs (R3.4 to R3.8, R3.11, R3.12) are
-in the product. The circuit fixes (R3.1 to R3.3, R3.9, R3.10) were designed and merged, but the
-merged netlist missed vlv_peak in the late-tune power-up, so the product netlist is still the
-first cut and those rows stay open. The figures in the fix column come from `signoff sim` runs of
-single benches on the schematic while the fix was made; the README table holds those of the last
+and found where it is not yet a product. The measurement repairs (R3.4 to R3.8, R3.11, R3.12) and
+the circuit fixes (R3.1 to R3.3, R3.10, and R3.9 except the CMFB sense well) are in the product
+netlist. The circuit fixes were designed on three branches and merged; the merged netlist first
+missed vlv_peak with the tuning pins open, which the offset-loop tail switch mended (note on open
+tuning pins and the offset loops). The figures in the fix column come from `signoff sim` runs of
+single benches on the schematic at the corners named; the README table holds those of the last
 whole run.
 
 .. list-table::
@@ -189,34 +190,42 @@ whole run.
        0.1, and at 0.1 one side of X1 reaches 1.73 V. Every offset current at X2 appears at X1
        divided by Gm21, which falls with x.
      - serious
-     - Open. Two slow offset loops were designed (one senses X1 and trims the fixed fold sources
-       of the four X2 cells by up to +-240 uA, the other senses X2 and trims those of gm12), and
-       with them X1 and X2 sat within 11 mV in all 16 offset samples at ratio 0.1, 0.5 and 0.9.
-       They are in the merged netlist of commit 2e8d558, which is not the product netlist because
-       it misses vlv_peak in the late-tune power-up (note on the merged circuit). Even there,
-       bandpass_mc missed at ratio 0.1 from the gain mismatch of the single-instance quads.
-     - offset (X1, X2 and the lv peak per sample at three ratios, own rows vlv_offset_mc and
-       offset_powerup_mc); bandpass at ratio 0.1, 0.5 and 0.9 in both ranges, corners and
-       samples; signoff/pending
+     - Two slow offset loops: one senses X1 and trims the fixed fold sources of the four X2
+       cells, the other senses X2 and trims those of gm12. Their tails are switched off while the
+       tuning current is missing, since the quads then steer nothing and the loops would drive
+       the nodes apart. In 16 samples at tt X1 stays within -8.0 to 8.7 mV and X2 within -6.4 to
+       12.1 mV at ratio 0.1, 0.5 and 0.9, the largest lv voltage is 0.965 V, and vos_mv is -23.0 to
+       28.1 mV (3 sigma). Loop phase margin 83 to 86 deg and f0 over crossover at least 24.7 at
+       tt, ss_hot and ss_cold at ratio 0.1 and 0.9 in both ranges; their integrating capacitors are
+       on rf, not on X2, so they add no X2 capacitance. Open: a power-up made straight at ratio
+       0.1 ends off its operating point in 10 of 16 samples (offset_powerup_mc), and bandpass_mc
+       misses at ratio 0.1 in 7 of 24 values (worst 1.31 dB), from the quads' gain mismatch (note
+       on the X1 offset under mismatch).
+     - offset (own rows vlv_offset_mc, offset_powerup_mc); offset_loop (own rows
+       offset_loop_pm, offset_loop_crossover); bandpass at ratio 0.1, 0.5 and 0.9 in both ranges,
+       corners and samples; signoff/pending
    * - R3.2
      - The F pole lies about 2.3 times above the highest f0, so the response at the top of the
        high range carries 46 degrees of extra lag, the fit's f0 sits 10 to 14 % under the peak and
        the high-Q end nearly oscillates at the fast-hot crossing.
      - serious
-     - Open. The F pole is now measured against the response peak (fpole bench). In the merged
-       netlist of commit 2e8d558 the output cascode had its own n-well on tp and 150 uA, with a
-       fold boost, 10 um lead resistors and a compensated buffer input, and the ratio reached
-       5.25 to 5.48. That netlist is not the product netlist (note on the merged circuit). F was
-       counted there at 22.7 fF at tt: quad collectors 2.8, fold cascode drain 5.5, output
-       cascode 9.3, wire 5.0 (AC reading 20.9 fF against 0.6 mS).
-     - fpole (own row fpole_ratio, at least 3.5); f0 and q; qends; signoff/pending
+     - The output cascode has its own n-well on tp and carries 150 uA, with a fold boost, 10 um
+       lead resistors and a compensated buffer input. F counts 22.7 fF at tt: quad collectors
+       2.8, fold cascode drain 5.5, output cascode 9.3, wire 5.0 (AC reading 20.9 fF against
+       0.6 mS). The F pole over the response peak is 5.47 at tt, 5.50 at ss_hot and 5.33 at
+       ss_cold (fpole bench). The high-Q end keeps 1/Q of at least 0.067 at the four corners and
+       0.152 at the fast-hot crossing (ff, 2.97 V, 85 C), where the first cut reached Q = 29
+       (qends; the crossing by signoff sim at ff_cold with temp and vdd set). The crossing record
+       meets its f0, Q and stress limits at all four crossing corners.
+     - fpole (own row fpole_ratio, at least 3.5); f0 and q; qends; make crossings
    * - R3.3
      - Q = 2 at ratio 0.1 needs the Q control at its end (u = -0.99) at every corner.
      - serious
-     - Open. The f0 bench prints the largest |u| used for Q = 2, held by a row. A Q predistortion
-       with the Q pins shunted to a tenth, a common part and tracking from the tuning pins, and a
-       cross-coupled gain pair brought it to 0.73 to 0.78 over the four corners in the merged
-       netlist of commit 2e8d558, which is not the product netlist. The first cut needs 0.99.
+     - A Q predistortion with the Q pins shunted to a tenth, a common part and tracking from the
+       tuning pins, and a cross-coupled gain pair. The largest |u| for Q = 2 is 0.731 to 0.777 at
+       the four f0 points over the four corners (f0 bench) and at most 0.754 at tt over the six
+       bandpass points. Under mismatch at ratio 0.1 the control still ends before Q = 2 in some
+       samples (q2_control_mc), from the same gain mismatch as bandpass_mc.
      - f0 (own row q2_control); bandpass (own rows q2_control_bandpass and q2_control_mc);
        qends (q_control_stable)
    * - R3.4
@@ -225,13 +234,18 @@ whole run.
      - serious
      - The stall is the f0 predistortion diode, which carries only its hold current with the
        tuning pins open, at a 15 ns common-mode edge in the ramp. The late-tune orders run with
-       trtol = 1. One power-up a range steers every AC and HD3 run, the Q search reads one batched
-       AC run over a grid, and the all-on orders stop at 3 us. 138 to 166 s a corner.
+       trtol = 1 and the other orders and every mid-tuning power-up at trtol = 3, since with the
+       offset loops the default also stalled in the late-bias orders and in one power-up at
+       ff_cold. One power-up a range steers every AC and HD3 run, the Q search reads one batched
+       AC run over a grid, and the all-on orders stop at 3 us. 216 to 221 s a corner with four
+       swing runs and other benches at once on 8 cores, with no rerun.
      - swing (runs and reruns printed, own row swing_reruns); the wall time that CI prints
    * - R3.5
      - A failed AC or operating-point run was retried from another power-up without a word.
      - serious
-     - Retries are counted in the bench context and every command bench prints retries.
+     - Retries are counted in the bench context and every command bench prints retries. The
+       low-Q end of the Q control powers up on its own, because at ss_hot its operating point was
+       not found from the nodesets of mid control (tests/test_response.py).
      - own rows retries_* at 0
    * - R3.6
      - settle_us read 0.001 us at every corner, because each flag was forced high after its
@@ -264,17 +278,21 @@ whole run.
      - The well junctions of the CMFB sense resistors, the follower wells and the top-level
        wires carried no load.
      - serious
-     - Open. Estimated well junctions, buffer well loads and a section of top-level wire loads
-       were added in the merged netlist of commit 2e8d558 only. The 170 fF sense-well junction of
-       the CMFB cut the CM loop margin to 51 to 60 deg and stalled power-ups there, so it needs a
-       design change as well.
+     - Estimated well junctions of the fold and output cascodes, the buffer followers' wells and
+       a section of top-level wire loads are in the netlist. Open: the 170 fF sense-well junction
+       of gm_cmfb. With it the CM loop margin fell to 60.9 deg at tt and 57.7 deg at ff_cold, the
+       startup settle at tt rose from 0.86 to 1.80 us, and the startup deck stalled at ss_hot,
+       ss_cold and ff_cold (third attempt, note on the CMFB sense well).
      - q and cmfb at four corners; signoff/pending
    * - R3.10
      - Comments disagreed with the operating point and many sizes had no reason.
      - minor
-     - Open for the product netlist. The comments of the merged netlist state its operating point
-       at tt and ss_cold, and they come back with it.
-     - reading of the netlists; signoff/pending
+     - The comments beside the devices were written from the operating point of each block at
+       tt and ss_cold when it was designed on its branch, with the reason for each size; those of
+       the offset-loop tail switch come from the tt operating point of this change (tail 45 mV,
+       XTA at 0.78 V). No whole re-reading of every comment against one operating point of the
+       product netlist was made after the merge.
+     - the op comments in spice/
    * - R3.11
      - The input noise misses the 15 nV/rtHz stretch row by a factor of about 12.
      - minor

@@ -17,5 +17,5 @@ gave Cgs = 43 fF and tau = 0.21 ns, so each input now carries a 5.33 um cap_cmim
 Figures are from the schematic: an AC run of the buffer alone at tt with 200 fF loads and its
 inputs at 0.87 V, and the Q map of the whole biquad at tt.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

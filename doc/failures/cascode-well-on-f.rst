@@ -27,5 +27,5 @@ the same bench.
 Figures are from the schematic: the fpole bench (AC of the whole biquad at high range, ratio 0.9)
 with signoff sim at the four corners, and the same bench on copies of the netlists for each variant.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

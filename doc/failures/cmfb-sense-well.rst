@@ -25,8 +25,15 @@ fault, whose patch then has to be regenerated.
 A 120 fF estimate for the well of the offset loop's sense resistors on its tail node stalled the
 power-up at ff_cold in the same way and was taken out as well.
 
+A third attempt put the 170 fF back on sense after the power-ups of the command benches moved to
+trtol = 3 (note on open tuning pins and the offset loops). The cmfb bench then ran without a
+stall: least margin 60.9 deg at tt and 57.7 deg at ff_cold. The startup deck, which keeps its own
+options, settled at tt in 1.80 us against 0.86 us without the junction, and stalled with
+'timestep too small' at ss_hot (1.21 us), ss_cold (1.06 us) and ff_cold (0.54 us). The estimate
+stays out of the netlist and the item stays open.
+
 Figures are from the schematic: the cmfb, startup and offset_loop benches with signoff sim at the
 corners named, with the offset loops in place.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

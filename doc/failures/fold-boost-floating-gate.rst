@@ -70,5 +70,5 @@ netlist saw the boost floating.
 Figures are from the schematic: startup deck and cmfb bench with signoff sim on the merged
 netlist and on a copy with the vpl port restored.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

@@ -20,5 +20,5 @@ netlists with every other change of this round. Only the output cascode keeps it
 Figures are from the schematic: the cmfb bench with signoff sim at tt and ss_hot on copies of the
 netlists, one change at a time.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

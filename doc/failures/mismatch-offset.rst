@@ -125,6 +125,41 @@ net damping of Gm22a and Gm22b, scatters by tens of percent. That needs quads of
 instances (with the F pole raised first, see attempt 1) or a Q control with more range, not an
 offset loop.
 
+Attempt 5: the product netlist
+------------------------------
 
-The offset loops of the later attempts are in the merged netlist of commit 2e8d558. It is not the
-product netlist, which is still the first cut (note on the merged circuit of the first-cut review).
+The merged netlist with the re-centred Q control, the raised F pole and the offset-loop tail
+switch (signoff sim bandpass, tt, 12 samples): all 12 samples ran through with no retry, every
+value at ratio 0.5 and 0.9 in both ranges meets 9 dB, and 7 of the 24 values at ratio 0.1 miss
+(samples 1, 2, 8, 11 and 12; worst 1.31 dB, sample 1, low range). The offset bench (tt, 16
+samples) holds X1 within -8.0 to 8.7 mV and X2 within -6.4 to 12.1 mV at ratio 0.1, 0.5 and 0.9,
+with the largest lv voltage 0.965 V. A power-up straight at ratio 0.1 still ends 0.36 to 1.48 V
+off the operating point in 10 of 16 samples; at ratio 0.9, 15 of 16 end within 10 mV (sample 2,
+12.4 mV).
+
+Attempt 6: repeated predistortion devices
+-----------------------------------------
+
+The two predistortion diodes of each predist instance and the Q gain pair were each made four
+repeated instances, since these devices are shared by every cell and are not on F. In 12 samples
+at tt, 5 values at ratio 0.1 missed 9 dB (worst 3.52 dB) in the 11 samples that printed, and
+sample 5 ended the bench at ratio 0.1 with a -3 dB band of two sweep points. That is no clear gain
+over attempt 5, and the change lowers every vc by about 36 mV, so it was not taken.
+
+Why ratio 0.1 is out of reach on this kit
+-----------------------------------------
+
+The kit gives each npn13G2 instance one area draw of 10 % (1 sigma), whatever Nx, so each VBE
+moves by VT x 0.1, 2.6 mV at 27 C. A quad's gain depends on vc1 - vc2 plus half the difference of
+its two pairs' offsets, 2.6 mV (1 sigma). At ratio 0.1 the predistortion gives vc1 - vc2 =
+2 VT atanh(0.1) = 5.2 mV, so Gm12, Gm21 and each damping cell scatter by about 50 % (1 sigma)
+each, and the damping error alone moves Q by more than the Q control's whole range at that ratio
+(Q 0.34 to 14 at tt without mismatch, qends). At ratio 0.9 the same spread is 2.6 mV against
+75.7 mV, which is why every sample meets there. Averaging by N repeated instances cuts the spread
+by the root of N; to bring the scatter to about 10 % takes 25 instances a device, 25 times the
+2.8 fF of quad collectors on F, which would bring the F pole from about 5.4 to about 2 times the
+highest f0, under the 3.5 budget (R3.2). The row therefore stays open with its best figure, 7 of
+72 values under 9 dB, worst 1.31 dB (attempt 5).
+
+Figures are from the schematic: signoff sim runs of the bench named, at tt.
+

@@ -38,5 +38,5 @@ mismatch sections (seeds 3 and 8) and at tt without mismatch.
 The cmfb stall at ss_cold that followed the merge with the F-pole work came from the fold-boost
 gates left floating by the merge, not from the offset loops. The note on the floating fold-boost
 gates gives the cause and the fix.
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

@@ -45,5 +45,5 @@ Figures are from the schematic: the f0 and qends benches with signoff sim at the
 the Q map (AC runs of the whole biquad at u = -1, 0 and +1) from copies of the netlists during the
 attempts.
 
-The netlist described here is the merged one of commit 2e8d558. It is not the product netlist,
-which is still the first cut (note on the merged circuit of the first-cut review).
+The netlist described here is the merged one of commit 2e8d558, which is the product netlist
+again with the offset-loop tail switch of the note on open tuning pins and the offset loops.

@@ -14,7 +14,9 @@ through a +-Gm damping cell.
                      X2 ---[buffer]---> outp/outn
  X1 ->[CMFB X1]-> fold sources of Gm12
  X2 ->[CMFB X2]-> fold sources of Gmi, Gm21, Gm22a, Gm22b
- itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and 0.22 I1, 0.22 I2 into the Q pair)
+ X1 ->[offset loop 1]-> fixed fold sources of Gmi, Gm21, Gm22a, Gm22b   (slow, differential)
+ X2 ->[offset loop 2]-> fixed fold sources of Gm12
+ itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and the common and tracking currents of the Q pair)
  iqp/iqn ->[predist Q]->  vc of Gm22a, Gm22b
  ibias ->[bias]-> every block          range ->[capbank X1], [capbank X2]
 ```
@@ -122,7 +124,7 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
 
 | path | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: bias, gm_cell, gm_cmfb, predist, capbank, buffer and the top iguana_biquad |
+| `spice/` | one hand-written subcircuit a block: bias, gm_cell, gm_cmfb, offset_loop, predist, capbank, buffer and the top iguana_biquad |
 | `benches/` | plain ngspice decks and Python command benches, one a bench name of the sign-off |
 | `iguana/` | measurement package: raw-file reader, biquad fit, response reading (peak and -3 dB bandwidth where the fit misses), pole reading, tone and HD3 by DFT, worst-case pick, loop gain, device stress, bench harness |
 | `sizing/` | gm/ID and delay table extraction and lookup |

@@ -4,7 +4,7 @@ Written by `make crossings` (benches/crossings.py) from the schematic. Each corn
 
 | corner | process, supply, temperature, passives | VCE (V) | lv (V) | f0 low 0.1 | f0 low 0.9 | f0 high 0.1 | f0 high 0.9 | Q at the four points | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, 3.63 V, -20 C, wcs | 1.239 | 1.140 | 14.3 | 149.7 | 51.3 | 634.8 | 2.00, 1.98, 2.00, 2.08 | met |
-| ff_hot_low_supply | ff, 2.97 V, 85 C, bcs | 1.066 | 1.012 | 17.5 | 170.3 | 57.9 | 604.5 | 2.00, 1.93, 2.00, 2.06 | met |
-| ss_passives_fast | ss, 3.3 V, 27 C, bcs | 1.134 | 1.166 | 17.3 | 170.1 | 58.3 | 611.1 | 2.00, 1.93, 2.00, 2.07 | met |
-| ff_passives_slow | ff, 3.3 V, 27 C, wcs | 1.178 | 0.972 | 15.1 | 154.2 | 53.5 | 658.4 | 2.00, 1.98, 2.00, 2.01 | met |
+| ss_cold_high_supply | ss, 3.63 V, -20 C, wcs | 1.243 | 1.072 | 13.4 | 141.0 | 45.0 | 580.5 | 2.06, 2.05, 2.00, 1.99 | met |
+| ff_hot_low_supply | ff, 2.97 V, 85 C, bcs | 1.122 | 1.033 | 15.4 | 154.5 | 47.6 | 531.4 | 2.00, 2.05, 1.90, 2.00 | met |
+| ss_passives_fast | ss, 3.3 V, 27 C, bcs | 1.158 | 1.148 | 15.6 | 157.9 | 48.4 | 558.5 | 2.00, 2.06, 1.96, 2.00 | met |
+| ff_passives_slow | ff, 3.3 V, 27 C, wcs | 1.204 | 0.987 | 13.9 | 142.9 | 46.1 | 583.7 | 2.00, 2.04, 2.00, 1.99 | met |
