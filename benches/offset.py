@@ -1,6 +1,7 @@
 import re
 import statistics
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -74,9 +75,10 @@ def main():
         print(f"note: {label} largest lv voltage {peak.value:.4g} V at {peak.device} ({peak.terminals})")
         worst = peak if worst is None or peak.value > worst.value else worst
         if ratio == LOCKED_RATIO:
-            # The power-up end state comes from a deck of its own. Where the X2 loop has not
-            # settled by its end this differs from the operating point.
-            nodesets = biquad.nodesets[biquad.key(setting)]
+            # The power-up end state comes from a deck of its own, at the low-Q end of the Q
+            # control. It differs from the operating point by what the Q control moves and by
+            # what the X2 loop has not settled by its end.
+            nodesets = biquad.nodesets[biquad.key(replace(setting, q_control=1.0))]
             power_up = settled_level(nodesets, "outp") - settled_level(nodesets, "outn")
             print(f"vos_power_up_mv = {1e3 * power_up:.4g}")
         else:

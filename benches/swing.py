@@ -150,7 +150,8 @@ def main():
         reruns += rerun
 
     # HD3 AT THE TUNING ENDS
-    # One power-up at mid tuning and mid Q control steers every run of its range.
+    # One power-up a range at mid tuning steers every run of that range (SettledBiquad: at the
+    # low-Q end of the Q control, then the operating point at control 0 from there).
     biquad = SettledBiquad(context)
     for low_range in (True, False):
         biquad.settle(bench.Setting(ratio=0.5, low_range=low_range))

@@ -243,9 +243,12 @@ whole run.
    * - R3.5
      - A failed AC or operating-point run was retried from another power-up without a word.
      - serious
-     - Retries are counted in the bench context and every command bench prints retries. The
-       low-Q end of the Q control powers up on its own, because at ss_hot its operating point was
-       not found from the nodesets of mid control (tests/test_response.py).
+     - Retries are counted in the bench context and every command bench prints retries. Each
+       range powers up once at the low-Q end of the Q control, and the operating point at
+       control 0, found from there, steers every other control: at ss_hot the low-Q end was not
+       found from the nodesets of mid control, and mismatch sample 10 oscillated through a
+       power-up at mid control for 18 minutes (tests/test_response.py; note on an oscillating
+       power-up under mismatch).
      - own rows retries_* at 0
    * - R3.6
      - settle_us read 0.001 us at every corner, because each flag was forced high after its
@@ -259,11 +262,11 @@ whole run.
      - The planted CMFB fault wired a sense leg to the CMFB output, an unlikely slip, while the
        likely slips stopped ngspice.
      - serious
-     - The planted fault swaps the gates of the slow-path pair, which latches and fails the
-       startup row at every corner on its figures. The swapped fast pair makes the X1 loop relax
-       between the rails, and ngspice stops at three corners whatever the deck options, so that
-       fault stays on the list as a miss.
-     - [[fault]] cmfb_slow_pair_swapped; cmfb_fast_pair_swapped (signoff/pending)
+     - The planted faults swap the gates of the slow-path pair or of the fast-path pair. Both fail
+       the startup row at every corner on its figures (settle 4.99 us against 2 us). The swapped
+       fast pair makes the X1 loop relax between the rails, and on the first cut ngspice stopped
+       at three corners whatever the deck options; on the merged circuit it runs through.
+     - [[fault]] cmfb_slow_pair_swapped and cmfb_fast_pair_swapped
    * - R3.8
      - No bench bounded the fit error, which is 4.9 to 9.4 % at the low-Q end, and the tests
        stopped at Q = 0.7 with no extra pole.

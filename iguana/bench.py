@@ -232,7 +232,19 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
         pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(), *options,
         control(f"tran 10n {stop:.6g} {stop - 50e-9:.6g}", "write %RAW% all")])
     plots, _ = context.run(name, "power-up to the working point", body)
-    plot = plots[0]
+    return nodeset_lines(plots[0], name)
+
+
+def operating_point(context, setting, nodesets, name="op"):
+    """The DC operating point of setting, found from the nodesets of another state, as nodesets."""
+    body = "\n".join([pins(setting), dut(), input_source(), nodesets,
+                      control("op", "write %RAW% all")])
+    plots, _ = context.run(name, f"operating point {setting.label}", body)
+    return nodeset_lines(plots[0], name)
+
+
+def nodeset_lines(plot, name):
+    """.nodeset lines of every plain net at the last point of plot."""
     values = []
     for net in net_names(plot):
         node = net[2:-1] if net.startswith("v(") else net
@@ -240,5 +252,5 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
             continue
         values.append(f"v({node})={float(plot[net][-1].real):.6g}")
     if not values:
-        raise BenchError(f"{name}: the power-up run returned no node voltages")
+        raise BenchError(f"{name}: the run returned no node voltages")
     return "\n".join(".nodeset " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8))

@@ -11,13 +11,16 @@ DETAIL_POINTS = 1000           # a decade, so a band of Q = 100 holds four point
 
 
 class SettledBiquad:
-    """AC runs of the whole biquad, each from the power-up state of the same range at Q control 0.
+    """AC runs of the whole biquad, each from the state of the same range at Q control 0.
 
-    The power-up runs at the middle of the Q control, because at the high-Q end a mismatch
-    sample can be unstable and its transient then ends latched with X1 at a rail. Nodesets from
-    such a state steer the operating point onto the latched solution. The low-Q end (control +1,
-    the Q pin iqn open) has a power-up of its own: at ss_hot the operating point there was not
-    found from the nodesets of the middle, and that end damps the most, so it cannot latch.
+    Each range powers up once at the low-Q end of the Q control (control +1, the Q pin iqn
+    open), the most damped state. A mismatch sample whose biquad is unstable at mid control
+    oscillates through a power-up there (tt sample 10 swung X1 by 1.9 V at 107 MHz, and its 5 us
+    power-up took 18 minutes), and at the high-Q end one ends latched with X1 at a rail. The
+    state at control 0 is then the DC operating point found from the low-Q end's nodesets, which
+    is the operating point whether or not the sample is stable there. Every control under +1
+    takes its operating point from that state, and the low-Q end from its own power-up: at ss_hot
+    the low-Q end was not found from the nodesets of mid control.
     """
 
     # The sweep starts at 100 kHz, because at ratio 0.1 in the low range the low-Q end of the Q
@@ -46,9 +49,21 @@ class SettledBiquad:
         return astuple(replace(setting, ratio=0.0, q_control=cls.settled_control(setting)))
 
     def settle(self, setting):
-        middle = replace(setting, q_control=self.settled_control(setting))
-        self.nodesets[self.key(setting)] = bench.settle(self.context, middle,
+        """Nodesets of the state that steers setting's runs: its range's low-Q end or control 0."""
+        end = replace(setting, q_control=1.0)
+        if self.key(end) not in self.nodesets:
+            self.nodesets[self.key(end)] = bench.settle(self.context, end,
                                                         name=f"settle_{self.context.runs}")
+        if self.key(setting) not in self.nodesets:
+            middle = replace(setting, q_control=self.settled_control(setting))
+            try:
+                found = bench.operating_point(self.context, middle, self.nodesets[self.key(end)],
+                                              name=f"op_{self.context.runs}")
+            except bench.BenchError:
+                # counted like every second try: a row holds retries to 0
+                self.context.retries += 1
+                found = bench.settle(self.context, middle, name=f"settle_{self.context.runs}")
+            self.nodesets[self.key(setting)] = found
         return self.nodesets[self.key(setting)]
 
     def run(self, name, title, setting, body):

@@ -22,10 +22,11 @@ def f0_of(ratio):
 class FakeContext:
     """Stands in for ngspice with an ideal biquad whose f0 follows the ratio and Q the Q control."""
 
-    def __init__(self, failures=0, drop=None, pole=None, sharp=1.0, delay=0.0):
+    def __init__(self, failures=0, drop=None, pole=None, sharp=1.0, delay=0.0, op_ok=False):
         self.runs = 0
         self.retries = 0
         self.failures = failures
+        self.op_ok = op_ok    # operating-point runs never fail
         self.drop = drop
         self.pole = pole      # Hz of an extra real pole after the biquad
         self.sharp = sharp    # factor on Q
@@ -39,10 +40,11 @@ class FakeContext:
         if re.search(r"^tran ", body, re.M):
             self.settled.append(control)
             return [self.power_up()], ""
-        if self.failures:
+        operating_point = re.search(r"^op$", body, re.M)
+        if self.failures and not (operating_point and self.op_ok):
             self.failures -= 1
             raise bench.BenchError(f"{name}: timestep too small")
-        if re.search(r"^op$", body, re.M):
+        if operating_point:
             return [self.operating_point(ratio, control)], ""
         altered = [float(value) / bench.IQ - 1
                    for value in re.findall(r"^alter iqp dc = (\S+)$", body, re.M)]
@@ -107,32 +109,45 @@ def test_q_of_two_at_mid_tuning():
     assert selectivity_db(frequency, response, fit.f0) == pytest.approx(expected, abs=0.01)
 
 
-def test_power_up_runs_at_mid_q_once_per_range():
+def test_power_up_runs_at_the_low_q_end_once_per_range():
     context = FakeContext()
     biquad = SettledBiquad(context)
     for low_range in (True, False):
         biquad.measure(bench.Setting(ratio=0.5, q_control=-1.0, low_range=low_range))
         biquad.measure(bench.Setting(ratio=0.5, q_control=0.5, low_range=low_range))
-    assert context.settled == [0.0, 0.0]
-    assert biquad.runs == 6
+    # a power-up, an operating point at control 0 and two AC runs a range
+    assert context.settled == [1.0, 1.0]
+    assert biquad.runs == 8
 
 
-def test_low_q_end_has_a_power_up_of_its_own():
+def test_low_q_end_runs_from_its_own_power_up():
     context = FakeContext()
     biquad = SettledBiquad(context)
     biquad.measure(bench.Setting(ratio=0.5, q_control=1.0))
     biquad.measure(bench.Setting(ratio=0.2, q_control=1.0))
+    assert context.settled == [1.0]
+    assert biquad.runs == 3
     biquad.measure(bench.Setting(ratio=0.5, q_control=0.99))
-    assert context.settled == [1.0, 0.0]
+    assert context.settled == [1.0]
+    assert biquad.runs == 5
     assert biquad.retries == 0
+
+
+def test_failed_operating_point_powers_up_at_mid_control():
+    context = FakeContext(failures=1)
+    biquad = SettledBiquad(context)
+    point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
+    assert context.settled == [1.0, 0.0]
+    assert biquad.retries == 1
+    assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
 
 
 def test_failed_run_powers_up_at_its_own_setting():
-    context = FakeContext(failures=1)
+    context = FakeContext(failures=1, op_ok=True)
     biquad = SettledBiquad(context)
     assert biquad.retries == 0
     point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
-    assert context.settled == [0.0, -1.0]
+    assert context.settled == [1.0, -1.0]
     assert biquad.retries == 1
     assert point.f0 == pytest.approx(150e6, rel=1e-3)
     assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
@@ -155,7 +170,8 @@ def test_narrow_peak_gets_a_finer_sweep():
     setting = bench.Setting(ratio=0.9, q_control=-0.95)
     point = biquad.measure(setting)
     assert point.reading.source == "peak"
-    assert biquad.runs == 3
+    # power-up, operating point at control 0, coarse sweep and fine sweep
+    assert biquad.runs == 4
 
     # the pair's own Q is near 20, and the reading must match the response itself
     frequency = np.logspace(8, 9.3, 200001)
@@ -169,7 +185,7 @@ def test_narrow_peak_gets_a_finer_sweep():
 
     frequency, response, _ = biquad.sweep(setting)
     assert np.all(np.diff(frequency) > 0)
-    assert biquad.runs == 3
+    assert biquad.runs == 4
 
 
 def test_batch_sweeps_match_single_runs():
@@ -179,13 +195,14 @@ def test_batch_sweeps_match_single_runs():
     controls = (-1.0, -0.6, 0.0, 1.0)
     found = batch.sweep_controls(setting, controls)
     assert [item.q_control for item in found] == list(controls)
-    assert batch.runs == 2
+    # power-up, operating point at control 0 and one batched AC run
+    assert batch.runs == 3
     for control in controls:
         alone = single.measure(bench.Setting(ratio=0.5, q_control=control))
         together = batch.measure(bench.Setting(ratio=0.5, q_control=control))
         assert together.q == pytest.approx(alone.q, rel=1e-9)
         assert together.q == pytest.approx(q_of(control), rel=1e-3)
-    assert batch.runs == 2
+    assert batch.runs == 3
 
 
 def test_unreadable_sweep_is_kept_out_of_the_batch():
@@ -210,7 +227,7 @@ def test_operating_point_reads_its_own_setting():
 
 # BAD INPUTS
 def test_second_failure_is_raised():
-    biquad = SettledBiquad(FakeContext(failures=2))
+    biquad = SettledBiquad(FakeContext(failures=2, op_ok=True))
     with pytest.raises(bench.BenchError):
         biquad.measure(bench.Setting())
     assert biquad.retries == 1

@@ -27,3 +27,10 @@ error figures (80 to 250 mV at the end of the run). The swapped fast pair stays 
 that the deck cannot judge yet.
 
 Figures are from the schematic, startup deck runs with signoff sim on patched copies.
+
+On the merged circuit with the offset-loop tail switch and the power-ups at trtol = 3, the
+clean-clone CI run of that circuit (a whole ``signoff run``, schematic) ran the swapped fast pair
+through at all four corners, and the startup row caught it on its figures: settle 4.989 to
+4.99 us against at most 2 us. The fault is no longer a listed miss. The deck, its options and
+the patch are those of the stalled runs; the circuit is not (offset loops, raised F pole,
+re-centred Q control). Why the relaxation no longer meets the fold at xpf.xd1 was not looked into.

@@ -71,7 +71,7 @@ The q bench at ss_hot also missed the operating point at the low-Q end (iqn open
 nodesets of mid control, and the run was tried again from its own power-up (retries = 1).
 Raising ngspice's op iteration, gmin-step or source-step counts did not find it. The low-Q end now
 has a power-up of its own in SettledBiquad; it is the most damped state, so that power-up cannot
-latch.
+latch. Later every range powered up there (note on an oscillating power-up under mismatch).
 
 Figures are from the schematic: signoff sim runs of single benches at the corners named, and a
 transient to 5 us of the whole biquad at ff_cold with the tuning pins open for the operating
