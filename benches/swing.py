@@ -151,7 +151,7 @@ def main():
 
     # HD3 AT THE TUNING ENDS
     # One power-up a range at mid tuning steers every run of that range (SettledBiquad: at the
-    # low-Q end of the Q control, then the operating point at control 0 from there).
+    # low-Q end of the Q control, moved to control 0 for its last 0.5 us).
     biquad = SettledBiquad(context)
     for low_range in (True, False):
         biquad.settle(bench.Setting(ratio=0.5, low_range=low_range))

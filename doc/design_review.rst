@@ -244,11 +244,11 @@ whole run.
      - A failed AC or operating-point run was retried from another power-up without a word.
      - serious
      - Retries are counted in the bench context and every command bench prints retries. Each
-       range powers up once at the low-Q end of the Q control, and the operating point at
-       control 0, found from there, steers every other control: at ss_hot the low-Q end was not
-       found from the nodesets of mid control, and mismatch sample 10 oscillated through a
-       power-up at mid control for 18 minutes (tests/test_response.py; note on an oscillating
-       power-up under mismatch).
+       range powers up once at the low-Q end of the Q control and moves to control 0 for the
+       last 0.5 us; the state before the move steers the low-Q end and the end state every other
+       control. At ss_hot the low-Q end was not found from the nodesets of mid control, and
+       mismatch sample 10 oscillated through a whole power-up at mid control for 18 minutes
+       (tests/test_response.py; note on an oscillating power-up under mismatch).
      - own rows retries_* at 0
    * - R3.6
      - settle_us read 0.001 us at every corner, because each flag was forced high after its

@@ -2,8 +2,10 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import numpy as np
 
 from .rawfile import read_raw
 
@@ -154,6 +156,16 @@ def measures(text):
     return found
 
 
+def pin_currents(setting):
+    """ibias, itp, itn, iqp and iqn of setting, in A."""
+    x, u = setting.ratio, setting.q_control
+    itp = ITUNE * (1 + x) if setting.itune_on else 0.0
+    itn = ITUNE * (1 - x) if setting.itune_on else 0.0
+    iqp = IQ * (1 + u) if setting.iq_on and setting.iqp_on else 0.0
+    iqn = IQ * (1 - u) if setting.iq_on and setting.iqn_on else 0.0
+    return IBIAS, itp, itn, iqp, iqn
+
+
 def pins(setting, ramp=None, ramp_currents=False):
     """Bench sources of the bias, tuning and Q pins and the range pin, as SPICE lines.
 
@@ -161,13 +173,9 @@ def pins(setting, ramp=None, ramp_currents=False):
     same supply. Fixed sinks pull the pins below ground early in the ramp, where the VBIC diodes
     can stall ngspice at ss_hot.
     """
-    x, u = setting.ratio, setting.q_control
-    itp = ITUNE * (1 + x) if setting.itune_on else 0.0
-    itn = ITUNE * (1 - x) if setting.itune_on else 0.0
-    iqp = IQ * (1 + u) if setting.iq_on and setting.iqp_on else 0.0
-    iqn = IQ * (1 - u) if setting.iq_on and setting.iqn_on else 0.0
     level = "{vdd}" if setting.low_range else "0"
-    currents = {"Iib ibias": IBIAS, "Itp itp": itp, "Itn itn": itn, "Iqp iqp": iqp, "Iqn iqn": iqn}
+    names = ("Iib ibias", "Itp itp", "Itn itn", "Iqp iqp", "Iqn iqn")
+    currents = dict(zip(names, pin_currents(setting)))
     if ramp is not None and ramp_currents:
         lines = [f"{name} 0 pwl(0 0 {ramp:.6g} {value:.6g})" for name, value in currents.items()]
     else:
@@ -235,22 +243,41 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
     return nodeset_lines(plots[0], name)
 
 
-def operating_point(context, setting, nodesets, name="op"):
-    """The DC operating point of setting, found from the nodesets of another state, as nodesets."""
-    body = "\n".join([pins(setting), dut(), input_source(), nodesets,
-                      control("op", "write %RAW% all")])
-    plots, _ = context.run(name, f"operating point {setting.label}", body)
-    return nodeset_lines(plots[0], name)
+def settle_and_step(context, setting, control_after, name="settle", ramp=1e-6, stop=5e-6,
+                    step_at=4.5e-6, edge=50e-9, trtol=3):
+    """Powers up at setting, then moves the Q pins to control_after; nodesets before and after.
+
+    The Q pin currents rise with the supply to setting's values, hold there until step_at and
+    then move in edge to those of control_after. Returns the .nodeset lines of the state just
+    before the move and of the end state.
+    """
+    after = replace(setting, q_control=control_after)
+    lines = pins(setting, ramp=ramp, ramp_currents=True).splitlines()
+    for source, before, final in (("Iqp iqp", pin_currents(setting)[3], pin_currents(after)[3]),
+                                  ("Iqn iqn", pin_currents(setting)[4], pin_currents(after)[4])):
+        index = next(i for i, line in enumerate(lines) if line.startswith(source))
+        lines[index] = (f"{source} 0 pwl(0 0 {ramp:.6g} {before:.6g} {step_at:.6g} {before:.6g} "
+                        f"{step_at + edge:.6g} {final:.6g})")
+    body = "\n".join([
+        *lines, dut(), input_source(), f".option trtol={trtol:g}",
+        control(f"tran 10n {stop:.6g} {step_at - 50e-9:.6g}", "write %RAW% all")])
+    plots, _ = context.run(name, f"power-up, then the Q control to {control_after:+.2f}", body)
+    plot = plots[0]
+    time = plot["time"].real
+    held = int(np.searchsorted(time, step_at, side="right")) - 1
+    if held < 0 or time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the run holds no point at {step_at:g} s or ends early")
+    return nodeset_lines(plot, name, held), nodeset_lines(plot, name)
 
 
-def nodeset_lines(plot, name):
-    """.nodeset lines of every plain net at the last point of plot."""
+def nodeset_lines(plot, name, index=-1):
+    """.nodeset lines of every plain net at one point of plot, the last unless index is given."""
     values = []
     for net in net_names(plot):
         node = net[2:-1] if net.startswith("v(") else net
         if node in ("0", "gnd"):
             continue
-        values.append(f"v({node})={float(plot[net][-1].real):.6g}")
+        values.append(f"v({node})={float(plot[net][index].real):.6g}")
     if not values:
         raise BenchError(f"{name}: the run returned no node voltages")
     return "\n".join(".nodeset " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8))

@@ -14,12 +14,11 @@ class SettledBiquad:
     """AC runs of the whole biquad, each from the state of the same range at Q control 0.
 
     Each range powers up once at the low-Q end of the Q control (control +1, the Q pin iqn
-    open), the most damped state. A mismatch sample whose biquad is unstable at mid control
-    oscillates through a power-up there (tt sample 10 swung X1 by 1.9 V at 107 MHz, and its 5 us
-    power-up took 18 minutes), and at the high-Q end one ends latched with X1 at a rail. The
-    state at control 0 is then the DC operating point found from the low-Q end's nodesets, which
-    is the operating point whether or not the sample is stable there. Every control under +1
-    takes its operating point from that state, and the low-Q end from its own power-up: at ss_hot
+    open), the most damped state, and 0.5 us before the end of the run the Q pins move to
+    control 0. A mismatch sample whose biquad is unstable at mid control oscillated through a
+    whole power-up there (tt sample 10 swung X1 by 1.9 V at 107 MHz, and its 5 us power-up took
+    18 minutes), and at the high-Q end one ends latched with X1 at a rail. The end state steers
+    every control under +1, and the state just before the move steers the low-Q end: at ss_hot
     the low-Q end was not found from the nodesets of mid control.
     """
 
@@ -50,20 +49,12 @@ class SettledBiquad:
 
     def settle(self, setting):
         """Nodesets of the state that steers setting's runs: its range's low-Q end or control 0."""
-        end = replace(setting, q_control=1.0)
-        if self.key(end) not in self.nodesets:
-            self.nodesets[self.key(end)] = bench.settle(self.context, end,
-                                                        name=f"settle_{self.context.runs}")
+        end, middle = replace(setting, q_control=1.0), replace(setting, q_control=0.0)
         if self.key(setting) not in self.nodesets:
-            middle = replace(setting, q_control=self.settled_control(setting))
-            try:
-                found = bench.operating_point(self.context, middle, self.nodesets[self.key(end)],
-                                              name=f"op_{self.context.runs}")
-            except bench.BenchError:
-                # counted like every second try: a row holds retries to 0
-                self.context.retries += 1
-                found = bench.settle(self.context, middle, name=f"settle_{self.context.runs}")
-            self.nodesets[self.key(setting)] = found
+            held, moved = bench.settle_and_step(self.context, end, 0.0,
+                                                name=f"settle_{self.context.runs}")
+            self.nodesets[self.key(end)] = held
+            self.nodesets[self.key(middle)] = moved
         return self.nodesets[self.key(setting)]
 
     def run(self, name, title, setting, body):

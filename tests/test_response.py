@@ -22,29 +22,30 @@ def f0_of(ratio):
 class FakeContext:
     """Stands in for ngspice with an ideal biquad whose f0 follows the ratio and Q the Q control."""
 
-    def __init__(self, failures=0, drop=None, pole=None, sharp=1.0, delay=0.0, op_ok=False):
+    def __init__(self, failures=0, drop=None, pole=None, sharp=1.0, delay=0.0, short=False):
+        self.short = short    # the power-up ends before its stop time
         self.runs = 0
         self.retries = 0
         self.failures = failures
-        self.op_ok = op_ok    # operating-point runs never fail
         self.drop = drop
         self.pole = pole      # Hz of an extra real pole after the biquad
         self.sharp = sharp    # factor on Q
         self.delay = delay    # s, excess phase that no biquad fit can follow
         self.settled = []
+        self.bodies = []
 
     def run(self, name, title, body):
         self.runs += 1
+        self.bodies.append(body)
         ratio = self.current(body, "Itp itp") / bench.ITUNE - 1
         control = self.current(body, "Iqp iqp") / bench.IQ - 1
         if re.search(r"^tran ", body, re.M):
             self.settled.append(control)
             return [self.power_up()], ""
-        operating_point = re.search(r"^op$", body, re.M)
-        if self.failures and not (operating_point and self.op_ok):
+        if self.failures:
             self.failures -= 1
             raise bench.BenchError(f"{name}: timestep too small")
-        if operating_point:
+        if re.search(r"^op$", body, re.M):
             return [self.operating_point(ratio, control)], ""
         altered = [float(value) / bench.IQ - 1
                    for value in re.findall(r"^alter iqp dc = (\S+)$", body, re.M)]
@@ -82,11 +83,12 @@ class FakeContext:
         plot.units = {"v(outp)": "voltage", "v(outn)": "voltage"}
         return plot
 
-    @staticmethod
-    def power_up():
+    def power_up(self):
+        """The last 0.55 us of a power-up, whose Q pins move at 4.5 us."""
         plot = Plot("fake", "", "Transient Analysis", "real")
-        plot.vectors = {"time": np.array([0.0, 5e-6]), "v(outp)": np.array([0.0, 2.1]),
-                        "v(xdut.x1p)": np.array([0.0, 0.87])}
+        time = np.array([4.45e-6, 4.5e-6, 4.6e-6, 5e-6]) * (0.9 if self.short else 1.0)
+        plot.vectors = {"time": time, "v(outp)": np.array([2.1, 2.1, 2.1, 2.1]),
+                        "v(xdut.x1p)": np.array([0.87, 0.87, 0.85, 0.86])}
         plot.units = {"time": "time", "v(outp)": "voltage", "v(xdut.x1p)": "voltage"}
         return plot
 
@@ -115,35 +117,41 @@ def test_power_up_runs_at_the_low_q_end_once_per_range():
     for low_range in (True, False):
         biquad.measure(bench.Setting(ratio=0.5, q_control=-1.0, low_range=low_range))
         biquad.measure(bench.Setting(ratio=0.5, q_control=0.5, low_range=low_range))
-    # a power-up, an operating point at control 0 and two AC runs a range
+    # a power-up and two AC runs a range
     assert context.settled == [1.0, 1.0]
-    assert biquad.runs == 8
+    assert biquad.runs == 6
 
 
-def test_low_q_end_runs_from_its_own_power_up():
+def test_one_power_up_steers_both_the_low_q_end_and_mid_control():
     context = FakeContext()
     biquad = SettledBiquad(context)
     biquad.measure(bench.Setting(ratio=0.5, q_control=1.0))
     biquad.measure(bench.Setting(ratio=0.2, q_control=1.0))
-    assert context.settled == [1.0]
-    assert biquad.runs == 3
     biquad.measure(bench.Setting(ratio=0.5, q_control=0.99))
     assert context.settled == [1.0]
-    assert biquad.runs == 5
+    assert biquad.runs == 4
     assert biquad.retries == 0
+    low_q, middle = (SettledBiquad.key(bench.Setting(q_control=control)) for control in (1.0, 0.0))
+    assert biquad.nodesets[low_q] != biquad.nodesets[middle]
 
 
-def test_failed_operating_point_powers_up_at_mid_control():
-    context = FakeContext(failures=1)
-    biquad = SettledBiquad(context)
-    point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
-    assert context.settled == [1.0, 0.0]
-    assert biquad.retries == 1
-    assert point.q == pytest.approx(q_of(-1.0), rel=1e-3)
+def test_power_up_moves_the_q_pins_to_mid_control_before_its_end():
+    context = FakeContext()
+    SettledBiquad(context).settle(bench.Setting(ratio=0.5))
+    deck = context.bodies[0]
+    assert re.search(r"^Iqp iqp 0 pwl\(0 0 1e-06 0\.0001 4\.5e-06 0\.0001 4\.55e-06 5e-05\)$",
+                     deck, re.M)
+    assert re.search(r"^Iqn iqn 0 pwl\(0 0 1e-06 0 4\.5e-06 0 4\.55e-06 5e-05\)$", deck, re.M)
+    assert re.search(r"^tran 10n 5e-06 4\.45e-06$", deck, re.M)
+
+
+def test_power_up_that_ends_early_fails():
+    with pytest.raises(bench.BenchError, match="ends early"):
+        SettledBiquad(FakeContext(short=True)).settle(bench.Setting(ratio=0.5))
 
 
 def test_failed_run_powers_up_at_its_own_setting():
-    context = FakeContext(failures=1, op_ok=True)
+    context = FakeContext(failures=1)
     biquad = SettledBiquad(context)
     assert biquad.retries == 0
     point = biquad.measure(bench.Setting(ratio=0.25, q_control=-1.0))
@@ -170,8 +178,8 @@ def test_narrow_peak_gets_a_finer_sweep():
     setting = bench.Setting(ratio=0.9, q_control=-0.95)
     point = biquad.measure(setting)
     assert point.reading.source == "peak"
-    # power-up, operating point at control 0, coarse sweep and fine sweep
-    assert biquad.runs == 4
+    # power-up, coarse sweep and fine sweep
+    assert biquad.runs == 3
 
     # the pair's own Q is near 20, and the reading must match the response itself
     frequency = np.logspace(8, 9.3, 200001)
@@ -185,7 +193,7 @@ def test_narrow_peak_gets_a_finer_sweep():
 
     frequency, response, _ = biquad.sweep(setting)
     assert np.all(np.diff(frequency) > 0)
-    assert biquad.runs == 4
+    assert biquad.runs == 3
 
 
 def test_batch_sweeps_match_single_runs():
@@ -195,14 +203,14 @@ def test_batch_sweeps_match_single_runs():
     controls = (-1.0, -0.6, 0.0, 1.0)
     found = batch.sweep_controls(setting, controls)
     assert [item.q_control for item in found] == list(controls)
-    # power-up, operating point at control 0 and one batched AC run
-    assert batch.runs == 3
+    # power-up and one batched AC run
+    assert batch.runs == 2
     for control in controls:
         alone = single.measure(bench.Setting(ratio=0.5, q_control=control))
         together = batch.measure(bench.Setting(ratio=0.5, q_control=control))
         assert together.q == pytest.approx(alone.q, rel=1e-9)
         assert together.q == pytest.approx(q_of(control), rel=1e-3)
-    assert batch.runs == 3
+    assert batch.runs == 2
 
 
 def test_unreadable_sweep_is_kept_out_of_the_batch():
@@ -227,7 +235,7 @@ def test_operating_point_reads_its_own_setting():
 
 # BAD INPUTS
 def test_second_failure_is_raised():
-    biquad = SettledBiquad(FakeContext(failures=2, op_ok=True))
+    biquad = SettledBiquad(FakeContext(failures=2))
     with pytest.raises(bench.BenchError):
         biquad.measure(bench.Setting())
     assert biquad.retries == 1

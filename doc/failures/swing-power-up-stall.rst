@@ -20,8 +20,8 @@ through at a 1 ns step (32 s), with trapezoidal integration (11 s) or with trtol
 We also cut the bench's work in three places.
 
 - One power-up a range, at mid tuning and mid Q control, steers every AC and HD3 run. It was one
-  power-up a point. (That power-up later moved to the low-Q end of the Q control, with the
-  operating point at control 0 found from there; note on an oscillating power-up under
+  power-up a point. (That power-up later moved to the low-Q end of the Q control, with the Q
+  pins moved to control 0 for its last 0.5 us; note on an oscillating power-up under
   mismatch.)
 - The Q search reads one AC run over an eight-point grid of the Q control and refines with
   single runs between the grid points.

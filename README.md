@@ -134,8 +134,11 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
 ## Design notes
 
 - The DC solver of ngspice often fails on the whole biquad from its own first guess. Every
-  command bench therefore powers the biquad up in a transient first and passes the end state as
-  nodesets to its operating point; a run that falls back to a transient operating point fails.
+  command bench therefore powers the biquad up in a transient first, once a range at the low-Q
+  end of the Q control where it damps the most, with the Q pins moved to control 0 for the last
+  0.5 us, and passes the states before and after the move as nodesets to the operating points
+  of later runs. A run that falls back to a transient operating point fails, and a run tried a
+  second time counts in a retries row held to 0.
   Every run also has 1 pS from each node to ground (rshunt) against a singular matrix at the
   internal nodes of the kit's resistor model.
 - The CMFB sense resistors are rhigh over an n-well tied to the sense node, because with the
