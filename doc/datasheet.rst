@@ -9,7 +9,7 @@ sign-off run; this sheet gives the conditions and controls behind them.
 
 .. image:: plots/response.png
 
-Responses at the typical corner with Q searched to 2 (``make plots``, schematic).
+Responses at the typical corner with Q searched to 2 (``make plots`` on commit 7c44a31, schematic).
 
 Operating conditions
 --------------------

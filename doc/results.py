@@ -43,12 +43,17 @@ def values():
 
 
 def statuses():
-    """Status column of table.md, keyed by the row's 'about' text."""
-    status = {}
+    """Status column of table.md, keyed by the row's 'about' text, in table order.
+
+    Several rows share an 'about' text (each mismatch row is "the same under fixed-seed
+    mismatch"), so each text keeps the statuses of its rows in the order of the table, which is
+    the order of the rows in the limits and then the configuration.
+    """
+    status = defaultdict(list)
     for line in (SPEC / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) == 8:
-            status[cells[0]] = cells[7]
+            status[cells[0]].append(cells[7])
     return status
 
 
@@ -69,7 +74,8 @@ def table(run):
             else:
                 value, _ = worst_of_row(numbers, row.get("min"), row.get("max"))
                 cells.append(f"{value:.4g}")
-        state = status.get(row.get("about", ""), "not measured")
+        listed = status.get(row.get("about", ""))
+        state = listed.pop(0) if listed else "not measured"
         lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {state} |")
     return "\n".join(lines)

@@ -58,3 +58,22 @@ def test_garbled_value_fails(results, tmp_path):
 def test_missing_run_fails(results):
     with pytest.raises(FileNotFoundError):
         results.table("abc1234")
+
+
+def test_rows_that_share_their_about_text_keep_their_own_status(results, tmp_path):
+    write_run(tmp_path, [("bandpass", "tt", 13.2), ("bandpass_mc", "tt sample 1", 1.31)])
+    spec = {row["name"]: row for row in results.rows().values()}
+    shared = spec["bandpass_mc"]["about"]
+    assert sum(row.get("about") == shared for row in spec.values()) > 1
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|"]
+    for name, row in spec.items():
+        state = "missed on the schematic" if name == "bandpass_mc" else "met on the schematic"
+        lines.append(f"| {row.get('about', '')} | x | x | x | x | x | x | {state} |")
+    (tmp_path / "table.md").write_text("\n".join(lines) + "\n")
+    table = results.table("abc1234")
+    status = {line.split("|")[1].strip(): line.strip("|").split("|")[-1].strip()
+              for line in table.splitlines() if line.startswith("| ") and "---" not in line}
+    assert status["bandpass_mc"] == "missed on the schematic"
+    assert status["bandpass"] == "met on the schematic"
+    assert status["retries_bandpass_mc"] == "met on the schematic"
+

@@ -32,6 +32,14 @@ options, settled at tt in 1.80 us against 0.86 us without the junction, and stal
 'timestep too small' at ss_hot (1.21 us), ss_cold (1.06 us) and ff_cold (0.54 us). The estimate
 stays out of the netlist and the item stays open.
 
+A larger bypass cannot simply be taken out of the capacitor banks, which would keep the X nodes'
+capacitance: the fixed capacitor of the X2 bank is 5.3 x 5.3 um of cap_cmim, about 43 fF a side at
+the kit's 1.5 fF/um2 and 40 aF/um of edge, and that of X1 7 x 7 um, about 75 fF. Even 150 fF of
+bypass a side would leave the divider at about 0.64 against the 170 fF junction. The junction's
+size is a figure of the drawn gm_cmfb (well enclosure and pitch of the sense pieces), so the next
+attempt comes with that cell: a smaller well, a sense that does not rely on the bypass alone, or
+the well driven from a replica of the X common mode.
+
 Figures are from the schematic: the cmfb, startup and offset_loop benches with signoff sim at the
 corners named, with the offset loops in place.
 

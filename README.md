@@ -25,44 +25,44 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit 4214fe1, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 7c44a31, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 16.31 | 12.5 | 13.97 | 19.76 | met on the schematic |
-| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 163.4 | 125 | 145.6 | 200.3 | met on the schematic |
-| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 56.57 | 43.93 | 49.79 | 66.86 | met on the schematic |
-| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 704.9 | 532.2 | 669.1 | 821.4 | met on the schematic |
-| q50_low | q.q50_min | <= 1.5 |  | 0.1509 | 0.1922 | 0.1629 | 0.1244 | met on the schematic |
-| q50_high | q.q50_max | >= 3 |  | 3.621 | 3.738 | 3.715 | 3.496 | met on the schematic |
-| q200_low | q.q200_min | <= 1.5 |  | 0.194 | 0.2277 | 0.1876 | 0.1699 | met on the schematic |
-| q200_high | q.q200_max | >= 3 |  | 3.382 | 3.544 | 3.172 | 3.587 | met on the schematic |
-| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -74.79 | -78.13 | -72.34 | -74.3 | met on the schematic |
-| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -75.06 | -77.54 | -73.41 | -78.32 | met on the schematic |
-| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -77.68 | -81.94 | -73.13 | -79.95 | met on the schematic |
-| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -62.04 | -68.99 | -64.14 | -59.91 | met on the schematic |
-| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.273 | 1.301 | 1.31 | 1.241 | met on the schematic |
-| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.102 | 1.257 | 1.225 | 1.039 | met on the schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.57 | 72.57 | 78.23 | 81.51 | met on the schematic |
-| power | power.p_mw | <= 22 | mW | 18.03 |  |  |  | met on the schematic |
-| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.91 |  |  |  | met on the schematic |
-| bandpass | bandpass.sel_db | >= 9 | dB | 12.65 | 12.94 | 12.34 | 12.45 | met on the schematic |
-| bandpass_mc | bandpass.sel_db | >= 9 | dB |  |  |  |  | not measured |
-| startup | startup.settle_us | <= 2 | us | 0.8564 | 0.8798 | 0.8592 | 0.8462 | met on the schematic |
+| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 14.87 | 11.49 | 13.09 | 17.74 | met on the schematic |
+| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 151.6 | 117.2 | 137.6 | 181.3 | met on the schematic |
+| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 48.05 | 37.84 | 43.78 | 55.46 | met on the schematic |
+| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 576.6 | 448.8 | 558.3 | 659.5 | met on the schematic |
+| q50_low | q.q50_min | <= 1.5 |  | 0.8304 | 0.9418 | 0.8996 | 0.7465 | met on the schematic |
+| q50_high | q.q50_max | >= 3 |  | 5.551 | 4.816 | 5.578 | 5.932 | met on the schematic |
+| q200_low | q.q200_min | <= 1.5 |  | 0.9535 | 1.064 | 0.9741 | 0.9138 | met on the schematic |
+| q200_high | q.q200_max | >= 3 |  | 4.216 | 4.509 | 4.073 | 4.619 | met on the schematic |
+| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -71.97 | -74.01 | -70.49 | -71.17 | met on the schematic |
+| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -77.19 | -78.14 | -74.16 | -80.74 | met on the schematic |
+| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -69.79 | -70.65 | -67.33 | -69.88 | met on the schematic |
+| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -62.49 | -69.9 | -64.17 | -59.92 | met on the schematic |
+| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.309 | 1.362 | 1.222 | 1.293 | met on the schematic |
+| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.093 | 1.233 | 1.168 | 1.093 | met on the schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 74.05 | 68.02 | 80.5 | 79.17 | met on the schematic |
+| power | power.p_mw | <= 22 | mW | 20.29 |  |  |  | met on the schematic |
+| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.72 |  |  |  | met on the schematic |
+| bandpass | bandpass.sel_db | >= 9 | dB | 13.23 | 13.29 | 13.1 | 13.15 | met on the schematic |
+| bandpass_mc | bandpass.sel_db | >= 9 | dB | 1.31 |  |  |  | missed on the schematic |
+| startup | startup.settle_us | <= 2 | us | 0.8584 | 0.8893 | 1.06 | 0.8432 | met on the schematic |
 | model_f0 | model.f0_err_pct | <= 5 | % |  |  |  |  | not measured |
-| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.007054 | 0.00792 | 0.004256 | 0.00652 | met on the schematic (stretch) |
-| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 180.3 | 164.4 | 168.6 | 190.7 | missed on the schematic (stretch) |
-| offset | offset.vos_mv | reported | mV | -128.1 to 140.3 |  |  |  | measured on the schematic (stretch) |
-| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.146 | 0.1147 | 0.1459 | 0.07519 | met on the schematic |
-| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 2.008 | 1.955 | 1.957 | 1.995 | met on the schematic |
-| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.991 | 0.9938 | 0.992 | 0.9905 | missed on the schematic |
-| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.469 | 0.223 | 0.126 | 0.274 | met on the schematic |
-| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 1.995 | 1.996 | 1.996 | 1.966 | met on the schematic |
-| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.984 |  |  |  | met on the schematic |
-| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.994 | 1.973 | 1.97 | 1.995 | met on the schematic (stretch) |
-| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.27 | 0.15 | 0.574 | 0.288 | met on the schematic (stretch) |
-| startup_range_open | startup.settle_open_us | <= 2 | us | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
-| startup_range_close | startup.settle_close_us | <= 2 | us | 1.4e-05 | 5e-05 | 4.5e-05 | 4.2e-05 | met on the schematic |
+| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1298 | 0.2062 | 0.1246 | 0.1196 | met on the schematic (stretch) |
+| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 169.5 | 156.9 | 161.5 | 175.3 | missed on the schematic (stretch) |
+| offset | offset.vos_mv | reported | mV | -23 to 28.12 |  |  |  | measured on the schematic (stretch) |
+| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.07183 | 0.1173 | 0.06687 | 0.08678 | met on the schematic |
+| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 1.993 | 1.994 | 1.992 | 2.007 | met on the schematic |
+| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.7462 | 0.7767 | 0.7307 | 0.7591 | met on the schematic |
+| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.338 | 0.262 | 0.083 | 0.268 | met on the schematic |
+| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 1.959 | 1.976 | 2.001 | 2.044 | met on the schematic |
+| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.958 |  |  |  | met on the schematic |
+| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.969 | 1.97 | 1.974 | 1.973 | met on the schematic (stretch) |
+| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.137 | 0.137 | 0.361 | 0.12 | met on the schematic (stretch) |
+| startup_range_open | startup.settle_open_us | <= 2 | us | 4.4e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
+| startup_range_close | startup.settle_close_us | <= 2 | us | 2.4e-05 | 5e-05 | 5e-05 | 1.2e-05 | met on the schematic |
 | swing_reruns | swing.reruns | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_f0 | f0.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_q | q.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
@@ -72,29 +72,35 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 4214fe1, schematic netli
 | retries_tuning | tuning.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_noise | noise.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_tran | bandpass_tran.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
-| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 3.98 | 3.903 | 3.646 | 3.842 | met on the schematic |
-| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 1.727 |  |  |  | missed on the schematic |
-| offset_powerup_mc | offset.powerup_settled | >= 1 |  | 1 |  |  |  | met on the schematic |
-| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 158.2 |  |  |  | measured on the schematic (stretch) |
-| retries_offset | offset.retries | <= 0 |  | 1 |  |  |  | missed on the schematic |
-| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 1.912 | 2.091 | 2.057 | 1.926 | met on the schematic |
-| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  |  |  |  |  | not measured |
-| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.9884 | 0.9938 | 0.992 | 0.9905 | missed on the schematic |
-| q2_control_mc | bandpass.u_q2_abs | <= 0.8 |  |  |  |  |  | not measured |
+| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 5.466 | 5.504 | 5.331 | 5.313 | met on the schematic |
+| offset_loop_pm | offset_loop.pm_deg | >= 55 | deg | 83.36 | 83.81 | 85.97 | 80.74 | met on the schematic |
+| offset_loop_crossover | offset_loop.f0_over_ugf | >= 10 |  | 24.94 | 24.65 | 34.63 | 20.94 | met on the schematic |
+| retries_offset_loop | offset_loop.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
+| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 0.9646 |  |  |  | met on the schematic |
+| offset_powerup_mc | offset.powerup_settled | >= 1 |  | 0 |  |  |  | missed on the schematic |
+| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 17.22 |  |  |  | measured on the schematic (stretch) |
+| retries_offset | offset.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
+| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 2.052 | 2.052 | 2.063 | 2.064 | met on the schematic |
+| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | -8.674 |  |  |  | missed on the schematic |
+| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.7462 | 0.7767 | 0.7307 | 0.7591 | met on the schematic |
+| q2_control_mc | bandpass.u_q2_abs | <= 0.8 |  | 1 |  |  |  | missed on the schematic |
 | retries_bandpass | bandpass.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| retries_bandpass_mc | bandpass.retries | <= 0 |  |  |  |  |  | not measured |
+| retries_bandpass_mc | bandpass.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
 | retries_fpole | fpole.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-Every figure above comes from the schematic (transistors of the kit, estimated wire loads), in the
-run named above the table. No block is drawn yet, so nothing here is from an extracted layout.
-Rows that are not met, and the parts that are not built, are listed in `signoff/pending` with
-their reasons. The run was `bash .ci/run` on a clean clone with an empty HOME, which ended
-SIGNOFF OPEN in 760 s of wall time on 8 cores. The bandpass_mc, bandpass_at_q2_mc, q2_control_mc
-and retries_bandpass_mc cells are empty because 8 of the 12 mismatch samples ended the bandpass
-bench before it printed, which those rows count as failed. The product netlist is still the first
-cut. The circuit fixes of the first-cut review were merged and measured, but not taken into the
-product (doc/failures/merged-circuit-late-tune.rst).
+Every figure above comes from the schematic (transistors of the kit, estimated wire and well
+loads), in the run named above the table. No block is drawn yet, so nothing here is from an
+extracted layout. The run was `bash .ci/run` on a clean clone of that commit with an empty HOME
+and CI=true: 274 tests passed, `signoff run` ended SIGNOFF OPEN (lock passed, 47 of 52 spec
+items met, both planted CMFB faults caught), and the run printed 835 s of wall time on 8 cores.
+By the times of its files, its slowest bench run took 369 s (bandpass_tran, tt) against a
+30-minute limit, and the swing bench 222 to 241 s a corner against its 10 minutes. The five open spec items are model_f0 (no model yet),
+bandpass_mc, bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch at ratio 0.1) and
+offset_powerup_mc; they and the parts not built yet are listed in `signoff/pending` with their
+reasons. The status column of this table was written by doc/results.py after a fix to it made
+after the run (rows that share an 'about' text had taken the last one's status); the figures are
+the run's own.
 
 ## Sign-off
 
