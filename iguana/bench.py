@@ -235,12 +235,19 @@ def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
     trtol = 3 follows that edge; at ff_cold it ran 26 s against 35 s for a run that the default
     did not stall. trtol = 1 follows it too, at 30 s.
     """
-    options = [f".option trtol={trtol:g}"]
+    pin_lines = pins(setting, ramp=ramp, ramp_currents=True)
+    plot = power_up(context, name, "power-up to the working point", pin_lines, stop,
+                    stop - 50e-9, trtol)
+    return nodeset_lines(plot, name)
+
+
+def power_up(context, name, title, pin_lines, stop, saved_from, trtol):
+    """Runs the power-up transient with pin_lines to stop and returns its plot from saved_from."""
     body = "\n".join([
-        pins(setting, ramp=ramp, ramp_currents=True), dut(), input_source(), *options,
-        control(f"tran 10n {stop:.6g} {stop - 50e-9:.6g}", "write %RAW% all")])
-    plots, _ = context.run(name, "power-up to the working point", body)
-    return nodeset_lines(plots[0], name)
+        pin_lines, dut(), input_source(), f".option trtol={trtol:g}",
+        control(f"tran 10n {stop:.6g} {saved_from:.6g}", "write %RAW% all")])
+    plots, _ = context.run(name, title, body)
+    return plots[0]
 
 
 def settle_and_step(context, setting, control_after, name="settle", ramp=1e-6, stop=5e-6,
@@ -251,18 +258,15 @@ def settle_and_step(context, setting, control_after, name="settle", ramp=1e-6, s
     then move in edge to those of control_after. Returns the .nodeset lines of the state just
     before the move and of the end state.
     """
-    after = replace(setting, q_control=control_after)
+    before = pin_currents(setting)
+    after = pin_currents(replace(setting, q_control=control_after))
     lines = pins(setting, ramp=ramp, ramp_currents=True).splitlines()
-    for source, before, final in (("Iqp iqp", pin_currents(setting)[3], pin_currents(after)[3]),
-                                  ("Iqn iqn", pin_currents(setting)[4], pin_currents(after)[4])):
-        index = next(i for i, line in enumerate(lines) if line.startswith(source))
-        lines[index] = (f"{source} 0 pwl(0 0 {ramp:.6g} {before:.6g} {step_at:.6g} {before:.6g} "
-                        f"{step_at + edge:.6g} {final:.6g})")
-    body = "\n".join([
-        *lines, dut(), input_source(), f".option trtol={trtol:g}",
-        control(f"tran 10n {stop:.6g} {step_at - 50e-9:.6g}", "write %RAW% all")])
-    plots, _ = context.run(name, f"power-up, then the Q control to {control_after:+.2f}", body)
-    plot = plots[0]
+    for source, index in (("Iqp iqp", 3), ("Iqn iqn", 4)):
+        line = next(i for i, text in enumerate(lines) if text.startswith(source))
+        lines[line] = (f"{source} 0 pwl(0 0 {ramp:.6g} {before[index]:.6g} {step_at:.6g} "
+                       f"{before[index]:.6g} {step_at + edge:.6g} {after[index]:.6g})")
+    plot = power_up(context, name, f"power-up, then the Q control to {control_after:+.2f}",
+                    "\n".join(lines), stop, step_at - 50e-9, trtol)
     time = plot["time"].real
     held = int(np.searchsorted(time, step_at, side="right")) - 1
     if held < 0 or time[-1] < stop * (1 - 1e-6):
