@@ -41,18 +41,18 @@ Two first tries:
   failed at the predistortion diode xpf.xd1), and the retries rows of the bandpass and offset
   benches failed on it. That run ended SIGNOFF FAIL.
 
-Run alone with the models of samples 6 and 10 (tt, one ngspice thread, seven other runs on the
-machine), the bandpass bench took 36 and 37 s and the offset bench 75 and 144 s, with no retry.
-Every figure matched the CI run on commit c18cb80, to 0.001 mV, except vos_power_up_mv, the output
-offset at the end of the power-up, which is now read just before the move at the low-Q end (20.38
-and -7.67 mV); in sample 10 it was -1056 mV at a point of the limit cycle. No row reads that
-figure.
+Run alone on the schematic of commit 7c44a31 with the models of samples 6 and 10 (tt, one ngspice
+thread, seven other runs on the machine), the bandpass bench took 36 and 37 s and the offset bench
+75 and 144 s, with no retry. Every figure matched the CI run on commit c18cb80, to 0.001 mV, except
+vos_power_up_mv, the output offset at the end of the power-up, which is now read just before the
+move at the low-Q end (20.38 and -7.67 mV); in sample 10 it was -1056 mV at a point of the limit
+cycle. No row reads that figure.
 
-Every command bench that uses these power-ups (bandpass without samples, bandpass_tran, f0,
-fpole, noise, offset_loop, q, qends, swing, tuning) then ran with signoff sim at the four
-corners and printed the same figures as the CI run on commit c18cb80, with no retry and one or
-two fewer ngspice runs, because the low-Q end no longer needs a power-up of its own. The swing
-bench took 204 to 223 s a corner with seven other runs on the machine.
+Every command bench that uses these power-ups (bandpass without samples, bandpass_tran, f0, fpole,
+noise, offset_loop, q, qends, swing, tuning) then ran with signoff sim on the schematic of that
+commit at the four corners and printed the same figures as the CI run on commit c18cb80, with no
+retry and one or two fewer ngspice runs, because the low-Q end no longer needs a power-up of its
+own. The swing bench took 204 to 223 s a corner with seven other runs on the machine.
 
 The limit cycle itself is a fault of the circuit under mismatch, not of the bench: it is the
 sample whose Q control misses Q = 2 at every tuning point, which the pending rows
