@@ -10,7 +10,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV) || (apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv --clear $(VENV))
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk klayout shapely psutil
 	touch $@
 
 test: setup
