@@ -1,0 +1,99 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+OWN = EXTRACTED / "wells"
+GDS = ROOT / "build" / "gds"
+
+# N-WELL JUNCTION
+# The kit's n-well to substrate diode (ddnwpsub, xd = 0): area, edge and corner terms, each
+# cj / (1 + V/vj)^m. Magic extracts none of it, so it is added here from the drawn wells.
+AREA = (70.13e-18, 0.3357, 0.3874)         # F/um2, V, m
+EDGE = (471.3008e-18, 0.6372219, 0.2842892)  # F/um
+CORNER = (389.8354e-18 * 14.4, 0.51, 0.3029153)  # F a well
+
+# Reverse bias of each well at the tt operating point (V). A net not listed is taken at 0 V,
+# which gives its largest junction.
+BIAS = {"vdd": 3.3, "tp": 2.6, "tn": 2.6, "sense": 1.0}
+
+SUBSTRATE = "vss"
+
+
+class JunctionError(ValueError):
+    pass
+
+
+def junction(area_um2, perimeter_um, volts):
+    """Small-signal capacitance (F) of one n-well at a reverse bias."""
+    if area_um2 <= 0 or perimeter_um <= 0:
+        raise JunctionError(f"a well needs a positive area and edge, not {area_um2}, {perimeter_um}")
+    if volts < 0:
+        raise JunctionError(f"the well junction is forward biased at {volts} V")
+
+    def term(scale, parameters):
+        cj, vj, m = parameters
+        return scale * cj / (1 + volts / vj) ** m
+
+    return term(area_um2, AREA) + term(perimeter_um, EDGE) + term(1.0, CORNER)
+
+
+def read_wells(path):
+    try:
+        wells = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise JunctionError(f"{path}: {error}") from error
+    if not isinstance(wells, list) or not wells:
+        raise JunctionError(f"{path}: no wells")
+    for well in wells:
+        if not {"net", "area_um2", "perimeter_um"} <= set(well):
+            raise JunctionError(f"{path}: a well lacks net, area_um2 or perimeter_um: {well}")
+    return wells
+
+
+def with_junctions(netlist, wells):
+    """The extracted subcircuit with one capacitor to the substrate for every well."""
+    lines = netlist.splitlines()
+    ends = [i for i, line in enumerate(lines) if re.match(r"\s*\.ends\b", line, re.I)]
+    header = [line for line in lines if re.match(r"\s*\.subckt\b", line, re.I)]
+    if len(ends) != 1 or len(header) != 1:
+        raise JunctionError("the extracted netlist must hold exactly one subcircuit")
+    ports = header[0].split()[2:]
+    nets = set(ports) | {word for line in lines if line.strip() and line[0] not in "*.+"
+                         for word in line.split()[1:] if "=" not in word}
+    added = []
+    for index, well in enumerate(wells):
+        if well["net"] not in nets:
+            raise JunctionError(f"well net {well['net']} is not in the extracted netlist")
+        if SUBSTRATE not in ports:
+            raise JunctionError(f"the cell has no {SUBSTRATE} port")
+        volts = BIAS.get(well["net"], 0.0)
+        farads = junction(well["area_um2"], well["perimeter_um"], volts)
+        added.append(f"* n-well {well['area_um2']:.1f} um2, {well['perimeter_um']:.1f} um, {volts} V")
+        added.append(f"Cwell{index} {well['net']} {SUBSTRATE} {farads:.4g}")
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
+def main(cells):
+    OWN.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        wells = read_wells(GDS / f"{cell}.wells.json")
+        source = EXTRACTED / f"{cell}.spice"
+        if not source.exists():
+            raise JunctionError(f"{source} is missing; run signoff extract first")
+        text = with_junctions(source.read_text(), wells)
+        (OWN / f"{cell}.spice").write_text(
+            text.replace("extracted by Magic", "extracted by Magic, n-well junctions added by "
+                         "layout/junctions.py", 1))
+        total = sum(junction(w["area_um2"], w["perimeter_um"], BIAS.get(w["net"], 0.0))
+                    for w in wells)
+        print(f"{cell}: {len(wells)} wells, {total * 1e15:.1f} fF of junction added")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except JunctionError as error:
+        sys.exit(f"junctions: {error}")
