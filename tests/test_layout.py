@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import junctions  # noqa: E402
+import extraction  # noqa: E402
 import kit  # noqa: E402
 
 
@@ -72,7 +72,7 @@ def test_metal2_past_10_um_needs_06():
 
 # WELL JUNCTIONS
 def test_junction_at_zero_bias_is_the_sum_of_the_kit_terms():
-    farads = junctions.junction(100, 40, 0.0)
+    farads = extraction.junction(100, 40, 0.0)
     assert farads == pytest.approx(100 * 70.13e-18 + 40 * 471.3008e-18 + 389.8354e-18 * 14.4)
 
 
@@ -80,12 +80,12 @@ def test_junction_falls_with_reverse_bias_and_refuses_forward_bias():
     expected = (100 * 70.13e-18 / (1 + 2.6 / 0.3357) ** 0.3874
                 + 40 * 471.3008e-18 / (1 + 2.6 / 0.6372219) ** 0.2842892
                 + 389.8354e-18 * 14.4 / (1 + 2.6 / 0.51) ** 0.3029153)
-    assert junctions.junction(100, 40, 2.6) == pytest.approx(expected)
+    assert extraction.junction(100, 40, 2.6) == pytest.approx(expected)
     assert expected == pytest.approx(18.15e-15, rel=1e-3)
-    with pytest.raises(junctions.JunctionError):
-        junctions.junction(100, 40, -0.3)
-    with pytest.raises(junctions.JunctionError):
-        junctions.junction(0, 40, 1.0)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.junction(100, 40, -0.3)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.junction(0, 40, 1.0)
 
 
 NETLIST = """* cell, extracted by Magic
@@ -97,30 +97,47 @@ Cw0 a vss 1e-16
 
 
 def test_junctions_go_in_before_ends_on_the_well_net():
-    text = junctions.with_junctions(NETLIST, [{"net": "tp", "area_um2": 28.8, "perimeter_um": 22.4}])
+    text = extraction.with_junctions(NETLIST, [{"net": "tp", "area_um2": 28.8, "perimeter_um": 22.4}])
     lines = text.splitlines()
     assert lines[-1] == ".ends cell"
     name, plus, minus, value = lines[-2].split()
     assert (name, plus, minus) == ("Cwell0", "tp", "vss")
-    assert float(value) == pytest.approx(junctions.junction(28.8, 22.4, 2.6), rel=1e-3)
+    assert float(value) == pytest.approx(extraction.junction(28.8, 22.4, 2.6), rel=1e-3)
 
 
 def test_unknown_well_net_and_broken_netlists_fail():
-    with pytest.raises(junctions.JunctionError):
-        junctions.with_junctions(NETLIST, [{"net": "nowhere", "area_um2": 1, "perimeter_um": 4}])
-    with pytest.raises(junctions.JunctionError):
-        junctions.with_junctions(NETLIST.replace(".ends cell", ""),
+    with pytest.raises(extraction.ExtractionError):
+        extraction.with_junctions(NETLIST, [{"net": "nowhere", "area_um2": 1, "perimeter_um": 4}])
+    with pytest.raises(extraction.ExtractionError):
+        extraction.with_junctions(NETLIST.replace(".ends cell", ""),
                                  [{"net": "tp", "area_um2": 1, "perimeter_um": 4}])
 
 
 def test_garbled_or_empty_wells_file_fails(tmp_path):
     path = tmp_path / "cell.wells.json"
     path.write_text("[{\"net\": \"tp\", ")
-    with pytest.raises(junctions.JunctionError):
-        junctions.read_wells(path)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.read_wells(path)
     path.write_text(json.dumps([]))
-    with pytest.raises(junctions.JunctionError):
-        junctions.read_wells(path)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.read_wells(path)
     path.write_text(json.dumps([{"net": "tp", "area_um2": 3}]))
-    with pytest.raises(junctions.JunctionError):
-        junctions.read_wells(path)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.read_wells(path)
+
+
+def test_npn_takes_the_schematic_selft():
+    netlist = "* q\n.subckt q c b e vss\nXQ1 c b e vss npn13g2 nx=1\nCw0 b c 1e-17\n.ends q\n"
+    schematic = ".subckt q c b e vss\nXQ1 c b e vss npn13G2 Nx=1 selft=0\n.ends\n"
+    lines = extraction.self_heating(netlist, schematic).splitlines()
+    assert lines[2] == "XQ1 c b e vss npn13g2 nx=1 selft=0"
+    assert lines[3] == "Cw0 b c 1e-17"
+
+
+def test_npn_with_mixed_or_missing_selft_fails():
+    netlist = "XQ1 c b e vss npn13g2 nx=1\n"
+    mixed = "XQ1 c b e vss npn13G2 selft=0\nXQ2 c b e vss npn13G2 selft=1\n"
+    missing = "XQ1 c b e vss npn13G2 selft=0\nXQ2 c b e vss npn13G2\n"
+    for schematic in (mixed, missing):
+        with pytest.raises(extraction.ExtractionError):
+            extraction.self_heating(netlist, schematic)

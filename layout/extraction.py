@@ -5,8 +5,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-OWN = EXTRACTED / "wells"
+OWN = EXTRACTED / "own"
 GDS = ROOT / "build" / "gds"
+SCHEMATICS = ROOT / "spice"
 
 # N-WELL JUNCTION
 # The kit's n-well to substrate diode (ddnwpsub, xd = 0): area, edge and corner terms, each
@@ -22,16 +23,16 @@ BIAS = {"vdd": 3.3, "tp": 2.6, "tn": 2.6, "sense": 1.0}
 SUBSTRATE = "vss"
 
 
-class JunctionError(ValueError):
+class ExtractionError(ValueError):
     pass
 
 
 def junction(area_um2, perimeter_um, volts):
     """Small-signal capacitance (F) of one n-well at a reverse bias."""
     if area_um2 <= 0 or perimeter_um <= 0:
-        raise JunctionError(f"a well needs a positive area and edge, not {area_um2}, {perimeter_um}")
+        raise ExtractionError(f"a well needs a positive area and edge, not {area_um2}, {perimeter_um}")
     if volts < 0:
-        raise JunctionError(f"the well junction is forward biased at {volts} V")
+        raise ExtractionError(f"the well junction is forward biased at {volts} V")
 
     def term(scale, parameters):
         cj, vj, m = parameters
@@ -44,12 +45,12 @@ def read_wells(path):
     try:
         wells = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise JunctionError(f"{path}: {error}") from error
+        raise ExtractionError(f"{path}: {error}") from error
     if not isinstance(wells, list) or not wells:
-        raise JunctionError(f"{path}: no wells")
+        raise ExtractionError(f"{path}: no wells")
     for well in wells:
         if not {"net", "area_um2", "perimeter_um"} <= set(well):
-            raise JunctionError(f"{path}: a well lacks net, area_um2 or perimeter_um: {well}")
+            raise ExtractionError(f"{path}: a well lacks net, area_um2 or perimeter_um: {well}")
     return wells
 
 
@@ -59,21 +60,43 @@ def with_junctions(netlist, wells):
     ends = [i for i, line in enumerate(lines) if re.match(r"\s*\.ends\b", line, re.I)]
     header = [line for line in lines if re.match(r"\s*\.subckt\b", line, re.I)]
     if len(ends) != 1 or len(header) != 1:
-        raise JunctionError("the extracted netlist must hold exactly one subcircuit")
+        raise ExtractionError("the extracted netlist must hold exactly one subcircuit")
     ports = header[0].split()[2:]
     nets = set(ports) | {word for line in lines if line.strip() and line[0] not in "*.+"
                          for word in line.split()[1:] if "=" not in word}
     added = []
     for index, well in enumerate(wells):
         if well["net"] not in nets:
-            raise JunctionError(f"well net {well['net']} is not in the extracted netlist")
+            raise ExtractionError(f"well net {well['net']} is not in the extracted netlist")
         if SUBSTRATE not in ports:
-            raise JunctionError(f"the cell has no {SUBSTRATE} port")
+            raise ExtractionError(f"the cell has no {SUBSTRATE} port")
         volts = BIAS.get(well["net"], 0.0)
         farads = junction(well["area_um2"], well["perimeter_um"], volts)
         added.append(f"* n-well {well['area_um2']:.1f} um2, {well['perimeter_um']:.1f} um, {volts} V")
         added.append(f"Cwell{index} {well['net']} {SUBSTRATE} {farads:.4g}")
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
+# SELF-HEATING
+# Magic writes every npn13G2 without the instance's selft, and the model's default is selft=1.
+def self_heating(netlist, schematic):
+    """The extracted netlist with the schematic's one selft setting on every npn13G2."""
+    settings = {match.group(1) for line in schematic.splitlines()
+                if re.search(r"\bnpn13g2\b", line, re.I)
+                for match in [re.search(r"\bselft\s*=\s*(\S+)", line, re.I)] if match}
+    npn = [line for line in schematic.splitlines()
+           if re.search(r"\bnpn13g2\b", line, re.I) and not line.lstrip().startswith("*")]
+    if not npn:
+        return netlist
+    if len(settings) != 1 or len(npn) != sum(bool(re.search(r"\bselft\b", line, re.I)) for line in npn):
+        raise ExtractionError("the schematic's npn13G2 do not share one selft setting")
+    (setting,) = settings
+    lines = []
+    for line in netlist.splitlines():
+        if re.search(r"\bnpn13g2\b", line, re.I) and not re.search(r"\bselft\b", line, re.I):
+            line = f"{line} selft={setting}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def main(cells):
@@ -82,11 +105,12 @@ def main(cells):
         wells = read_wells(GDS / f"{cell}.wells.json")
         source = EXTRACTED / f"{cell}.spice"
         if not source.exists():
-            raise JunctionError(f"{source} is missing; run signoff extract first")
+            raise ExtractionError(f"{source} is missing; run signoff extract first")
         text = with_junctions(source.read_text(), wells)
+        text = self_heating(text, (SCHEMATICS / f"{cell}.spice").read_text())
         (OWN / f"{cell}.spice").write_text(
-            text.replace("extracted by Magic", "extracted by Magic, n-well junctions added by "
-                         "layout/junctions.py", 1))
+            text.replace("extracted by Magic", "extracted by Magic, with the n-well junctions "
+                         "and the schematic's selft added by layout/extraction.py", 1))
         total = sum(junction(w["area_um2"], w["perimeter_um"], BIAS.get(w["net"], 0.0))
                     for w in wells)
         print(f"{cell}: {len(wells)} wells, {total * 1e15:.1f} fF of junction added")
@@ -95,5 +119,5 @@ def main(cells):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except JunctionError as error:
-        sys.exit(f"junctions: {error}")
+    except ExtractionError as error:
+        sys.exit(f"extraction: {error}")
