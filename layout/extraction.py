@@ -104,8 +104,10 @@ def main(cells):
     for cell in cells:
         wells = read_wells(GDS / f"{cell}.wells.json")
         source = EXTRACTED / f"{cell}.spice"
-        if not source.exists():
-            raise ExtractionError(f"{source} is missing; run signoff extract first")
+        layout = GDS / f"{cell}.gds"
+        if not source.exists() or source.stat().st_mtime < layout.stat().st_mtime:
+            raise ExtractionError(f"{source} is missing or older than {layout}; "
+                                  "run signoff extract first")
         text = with_junctions(source.read_text(), wells)
         text = self_heating(text, (SCHEMATICS / f"{cell}.spice").read_text())
         (OWN / f"{cell}.spice").write_text(
