@@ -241,20 +241,23 @@ def main():
     top = gdstk.Cell("gm_cmfb")
 
     # SENSE RESISTORS AND THEIR WELL
+    # The well is tied to ta, the tail of the fast pair, which follows sense at half its swing
+    # from a low impedance. Its junction then stays off sense, and the pieces' own capacitance
+    # to the well is half bootstrapped.
     centres, ends = resistors(top, cells["rhigh_piece"])
     array_right = centres[-1] + 0.25
     rect(top, NWELL, 0, -HEAD, array_right, BODY + HEAD)
-    sense_tap = (array_right - 0.64, -1.1)
-    rect(top, ACTIV, sense_tap[0] - 0.4, -1.28, sense_tap[0] + 0.4, -0.92)
-    contact(top, sense_tap[0] - 0.18, -1.1)
-    contact(top, sense_tap[0] + 0.18, -1.1)
-    rect(top, NWELL, sense_tap[0] - 0.64, -1.52, array_right, -HEAD)
-    rect(top, METAL1, sense_tap[0] - 0.4, -1.28, sense_tap[0] + 0.4, -0.92)
+    well_tap = (array_right - 0.82, -1.1)
+    rect(top, ACTIV, well_tap[0] - 0.4, -1.28, well_tap[0] + 0.4, -0.92)
+    contact(top, well_tap[0] - 0.18, -1.1)
+    contact(top, well_tap[0] + 0.18, -1.1)
+    rect(top, NWELL, well_tap[0] - 0.64, -1.52, well_tap[0] + 0.64, -HEAD)
+    rect(top, METAL1, well_tap[0] - 0.4, -1.28, well_tap[0] + 0.4, -0.92)
 
     # leg ends: A1 and B1 take xp and xn, A10 and B10 meet on sense at the bottom
     (xp_x, a_end), (xn_x, b_end) = ends["A"], ends["B"]
-    rect(top, METAL1, min(a_end, b_end), PAD_BOTTOM - 0.13, max(a_end, b_end), PAD_BOTTOM + 0.13)
-    rect(top, METAL1, sense_tap[0] - 0.15, -1.28, sense_tap[0] + 0.15, PAD_BOTTOM)
+    sense_x = 13.9
+    rect(top, METAL1, min(a_end, b_end), PAD_BOTTOM - 0.13, sense_x + 0.2, PAD_BOTTOM + 0.13)
 
     # TRANSISTOR ROWS
     pmos_specs = [
@@ -315,13 +318,19 @@ def main():
     rect(top, THICKOX, RIGHT - 0.62, PMOS_BOTTOM - 1.1, hv_right, PMOS_BOTTOM + 4.0 + 0.3)
     rect(top, THICKOX, RIGHT - 0.62, vss_y + 0.6, n_spans[-1][1] + 0.62, NMOS_TOP + 1.1)
 
-    # SENSE TO ITS TRACK
-    sense_x = 14.3
-    via(top, 1, sense_tap[0], PAD_BOTTOM - 0.5)
-    line(top, METAL2, sense_tap[0], PAD_BOTTOM - 0.5, sense_x, PAD_BOTTOM - 0.5)
-    line(top, METAL2, sense_x, PAD_BOTTOM - 0.5, sense_x, track_y("sense"))
-    via(top, 2, sense_x, track_y("sense"))
-    reach["sense"].append(sense_x)
+    # SENSE AND TA TO THEIR TRACKS
+    riser = 14.3
+    via(top, 1, sense_x, PAD_BOTTOM, along_y=False)
+    line(top, METAL2, sense_x, PAD_BOTTOM, riser, PAD_BOTTOM)
+    line(top, METAL2, riser, PAD_BOTTOM, riser, track_y("sense"))
+    via(top, 2, riser, track_y("sense"))
+    reach["sense"].append(riser)
+    stack(top, well_tap[0], well_tap[1], 1, 4)
+    ta_x = 14.9
+    line(top, METAL4, well_tap[0], well_tap[1], ta_x, well_tap[1])
+    line(top, METAL4, ta_x, well_tap[1], ta_x, track_y("ta"))
+    via(top, 3, ta_x, track_y("ta"))
+    reach["ta"].append(ta_x)
 
     # BYPASS CAPACITORS BELOW THE ARRAY
     # XCA from xp and XCB from xn, bottom plates on sense
@@ -332,9 +341,9 @@ def main():
         top_plate_via(top, x + 1.5, cap_y - 2.2)
         stack(top, x + 1.5, cap_y - 2.2, 1, 5)
     rect(top, METAL5, 4.5, cap_y + 2.8, 7.1, cap_y + 3.6)
-    rect(top, METAL5, 11.1, cap_y + 2.8, sense_tap[0] + 0.6, cap_y + 3.6)
-    stack(top, sense_tap[0], cap_y + 3.2, 1, 5)
-    line(top, METAL1, sense_tap[0], cap_y + 3.2, sense_tap[0], -1.1, width=0.3)
+    rect(top, METAL5, 11.1, cap_y + 2.8, sense_x + 0.4, cap_y + 3.6)
+    stack(top, sense_x, cap_y + 3.2, 2, 5)
+    line(top, METAL2, sense_x, cap_y + 3.2, sense_x, PAD_BOTTOM)
 
     # xp on Metal2 and xn on Metal3 up to their leg ends
     line(top, METAL2, 2.5, cap_y - 2.2, xp_x, cap_y - 2.2)
@@ -376,7 +385,7 @@ def main():
     kit.write(top)
     misses = kit.check_rules(top)
 
-    taps = {"sense": sense_tap, "vdd": (RIGHT, vdd_y)}
+    taps = {"ta": well_tap, "vdd": (RIGHT, vdd_y)}
     found = wells(top, taps)
     (kit.GDS / "gm_cmfb.wells.json").write_text(json.dumps(found, indent=1) + "\n")
     for well in found:

@@ -3,28 +3,30 @@
 
 * SENSE
 * Each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all. The pieces lie
-* over an n-well tied to sense, because with the substrate as body the resistor model passes its
-* vmax and the power-up transient stalls at 85 C.
-XRA1 xp ra1 sense rhigh w=0.5u l=44u
-XRA2 ra1 ra2 sense rhigh w=0.5u l=44u
-XRA3 ra2 ra3 sense rhigh w=0.5u l=44u
-XRA4 ra3 ra4 sense rhigh w=0.5u l=44u
-XRA5 ra4 ra5 sense rhigh w=0.5u l=44u
-XRA6 ra5 ra6 sense rhigh w=0.5u l=44u
-XRA7 ra6 ra7 sense rhigh w=0.5u l=44u
-XRA8 ra7 ra8 sense rhigh w=0.5u l=44u
-XRA9 ra8 ra9 sense rhigh w=0.5u l=44u
-XRA10 ra9 sense sense rhigh w=0.5u l=44u
-XRB1 xn rb1 sense rhigh w=0.5u l=44u
-XRB2 rb1 rb2 sense rhigh w=0.5u l=44u
-XRB3 rb2 rb3 sense rhigh w=0.5u l=44u
-XRB4 rb3 rb4 sense rhigh w=0.5u l=44u
-XRB5 rb4 rb5 sense rhigh w=0.5u l=44u
-XRB6 rb5 rb6 sense rhigh w=0.5u l=44u
-XRB7 rb6 rb7 sense rhigh w=0.5u l=44u
-XRB8 rb7 rb8 sense rhigh w=0.5u l=44u
-XRB9 rb8 rb9 sense rhigh w=0.5u l=44u
-XRB10 rb9 sense sense rhigh w=0.5u l=44u
+* over an n-well, because with the substrate as body the resistor model passes its vmax and the
+* power-up transient stalls at 85 C. The well is tied to ta and not to sense, so that its junction
+* (about 110 fF, carried by the wells file of the layout) loads the pair's tail and not the sense.
+* The body bias of about 1.1 V moves the model's resistance by under 1 ppm.
+XRA1 xp ra1 ta rhigh w=0.5u l=44u
+XRA2 ra1 ra2 ta rhigh w=0.5u l=44u
+XRA3 ra2 ra3 ta rhigh w=0.5u l=44u
+XRA4 ra3 ra4 ta rhigh w=0.5u l=44u
+XRA5 ra4 ra5 ta rhigh w=0.5u l=44u
+XRA6 ra5 ra6 ta rhigh w=0.5u l=44u
+XRA7 ra6 ra7 ta rhigh w=0.5u l=44u
+XRA8 ra7 ra8 ta rhigh w=0.5u l=44u
+XRA9 ra8 ra9 ta rhigh w=0.5u l=44u
+XRA10 ra9 sense ta rhigh w=0.5u l=44u
+XRB1 xn rb1 ta rhigh w=0.5u l=44u
+XRB2 rb1 rb2 ta rhigh w=0.5u l=44u
+XRB3 rb2 rb3 ta rhigh w=0.5u l=44u
+XRB4 rb3 rb4 ta rhigh w=0.5u l=44u
+XRB5 rb4 rb5 ta rhigh w=0.5u l=44u
+XRB6 rb5 rb6 ta rhigh w=0.5u l=44u
+XRB7 rb6 rb7 ta rhigh w=0.5u l=44u
+XRB8 rb7 rb8 ta rhigh w=0.5u l=44u
+XRB9 rb8 rb9 ta rhigh w=0.5u l=44u
+XRB10 rb9 sense ta rhigh w=0.5u l=44u
 XCA xp sense cap_cmim w=3u l=3u                              ; bypass keeps the sense wideband
 XCB xn sense cap_cmim w=3u l=3u
 
@@ -36,6 +38,8 @@ XMB db vref ta vdd sg13_hv_pmos w=4u l=0.45u
 XNA da da vss vss sg13_hv_nmos w=1u l=1u
 XNB db db vss vss sg13_hv_nmos w=1u l=1u
 XNO vcmfb da vss vss sg13_hv_nmos w=4u l=1u                  ; 40 uA
+* XMA and XMB are each drawn as two 2 um halves in the order A B B A, so the pair shares one
+* centroid; the halves are parallel and keep the total W and L given here.
 
 * SLOW PATH
 * integrates the remaining error on ci, so X settles on vref whatever the source and sink ratios
