@@ -218,6 +218,9 @@ def wells(top, taps):
             raise SystemExit(f"an n-well at {part.bounds} holds taps of {sorted(nets) or 'no net'}")
         result.append({"net": nets.pop(), "area_um2": round(part.area, 3),
                        "perimeter_um": round(part.length, 3)})
+    missing = set(taps) - {well["net"] for well in result}
+    if missing:
+        raise SystemExit(f"no n-well holds the tap of {sorted(missing)}")
     return result
 
 
