@@ -35,10 +35,10 @@ PAD_TOP = BODY + 0.28
 # DEVICE ROWS
 RIGHT = 17.0                                     # left edge of the transistor block
 NMOS_TOP = 5.4
-PMOS_BOTTOM = 15.6
+PMOS_BOTTOM = 16.8
 TRACK_TOP = PMOS_BOTTOM - 1.6
 TRACK_PITCH = 0.6
-TRACKS = ["vpb", "ta", "t3", "sense", "vref", "ci", "dd", "da", "db", "nl", "vcmfb", "sl"]
+TRACKS = ["vpb", "ta", "t3", None, "sense", None, "vref", "ci", "dd", "da", "db", "nl", "vcmfb", "sl"]
 GAP = 0.8                                        # Activ to Activ between devices of a row
 
 
@@ -264,15 +264,15 @@ def main():
 
     # TRANSISTOR ROWS
     pmos_specs = [
-        ("hvp_3u2_l1", 1.0, 3.2, ("vdd", "vpb", "ta")),      # XT1 a
-        ("hvp_3u2_l1", 1.0, 3.2, ("vdd", "vpb", "ta")),      # XT1 b
         ("hvp_2u_l045", 0.45, 2.0, ("ta", "sense", "da")),   # XMA1
         ("hvp_2u_l045", 0.45, 2.0, ("ta", "vref", "db")),    # XMB1
         ("hvp_2u_l045", 0.45, 2.0, ("ta", "vref", "db")),    # XMB2
         ("hvp_2u_l045", 0.45, 2.0, ("ta", "sense", "da")),   # XMA2
-        ("hvp_0u64_l1", 1.0, 0.64, ("vdd", "vpb", "t3")),    # XT3
         ("hvp_0u5_l4", 4.0, 0.5, ("t3", "sense", "ci")),     # XMC
         ("hvp_0u5_l4", 4.0, 0.5, ("t3", "vref", "dd")),      # XMD
+        ("hvp_0u64_l1", 1.0, 0.64, ("vdd", "vpb", "t3")),    # XT3
+        ("hvp_3u2_l1", 1.0, 3.2, ("vdd", "vpb", "ta")),      # XT1 a
+        ("hvp_3u2_l1", 1.0, 3.2, ("vdd", "vpb", "ta")),      # XT1 b
         ("hvp_0u64_l1", 1.0, 0.64, ("vdd", "vpb", "nl")),    # XT4
     ]
     nmos_specs = [

@@ -5,8 +5,9 @@
 * Each leg is ten straight 44 um rhigh pieces joined in metal, 1.45 Mohm in all. The pieces lie
 * over an n-well, because with the substrate as body the resistor model passes its vmax and the
 * power-up transient stalls at 85 C. The well is tied to ta and not to sense, so that its junction
-* (about 110 fF, carried by the wells file of the layout) loads the pair's tail and not the sense.
-* The body bias of about 1.1 V moves the model's resistance by under 1 ppm.
+* (104 fF at 0 V, 60 fF at 2.15 V, carried by the wells file of the layout) loads the pair's tail
+* and not the sense. ta sits 1.2 to 1.3 V above the pieces, which moves their resistance by under
+* 1 ppm in the model.
 XRA1 xp ra1 ta rhigh w=0.5u l=44u
 XRA2 ra1 ra2 ta rhigh w=0.5u l=44u
 XRA3 ra2 ra3 ta rhigh w=0.5u l=44u
