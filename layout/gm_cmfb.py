@@ -237,7 +237,7 @@ def main():
         "hvn_0u5_l2": ("nmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
         "hvn_3u_l1": ("nmosHV", {"w": "3u", "l": "1u", "ng": 1}),
         "hvn_4u_l2": ("nmosHV", {"w": "4u", "l": "2u", "ng": 1}),
-        "cmim_3u": ("cmim", {"w": "3u", "l": "3u"}),
+        "cmim_bypass": ("cmim", {"w": "3.5u", "l": "3.5u"}),
         "cmim_12u": ("cmim", {"w": "12u", "l": "12u"}),
     }
     cells = kit.device_cells("gm_cmfb", specs)
@@ -339,7 +339,7 @@ def main():
     # XCA from xp and XCB from xn, bottom plates on sense
     cap_y = -7.0
     for name, x in (("xp", 1.0), ("xn", 7.6)):
-        kit.place(top, cells["cmim_3u"], x, cap_y)
+        kit.place(top, cells["cmim_bypass"], x, cap_y)
         rect(top, TOPMETAL1, x + 0.68, cap_y - 3.0, x + 2.32, cap_y + 1.0)
         top_plate_via(top, x + 1.5, cap_y - 2.2)
         stack(top, x + 1.5, cap_y - 2.2, 1, 5)

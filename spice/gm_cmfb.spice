@@ -28,8 +28,10 @@ XRB7 rb6 rb7 ta rhigh w=0.5u l=44u
 XRB8 rb7 rb8 ta rhigh w=0.5u l=44u
 XRB9 rb8 rb9 ta rhigh w=0.5u l=44u
 XRB10 rb9 sense ta rhigh w=0.5u l=44u
-XCA xp sense cap_cmim w=3u l=3u                              ; bypass keeps the sense wideband
-XCB xn sense cap_cmim w=3u l=3u
+* The bypass keeps the sense wideband. With the well on ta the pieces' own capacitance no longer
+* bypasses to sense, and 3 x 3 um left the extracted cell 55.9 deg at ff_cold.
+XCA xp sense cap_cmim w=3.5u l=3.5u                          ; 18 fF
+XCB xn sense cap_cmim w=3.5u l=3.5u
 
 * FAST PATH
 * hv PMOS pair for the low X level; four times its side current sets the CM conductance
