@@ -79,7 +79,7 @@ def resistors(top, piece):
     """Twenty rhigh pieces joined in series, leg A from xp and leg B from xn, both ending on sense.
 
     Joins between neighbours are Metal1 bridges, longer ones Metal2 over them. Returns the
-    centre x of each piece and the Metal1 pads of the leg ends.
+    centre x of each piece and, for each leg, the centre x of its first and last piece.
     """
     centres = [i * PITCH + 0.25 for i in range(len(LEGS))]
     for i in range(len(LEGS)):
@@ -106,7 +106,7 @@ def mos(top, device, x, y, length, width, nets, channel_up):
     """Place one single-finger MOS and draw its poly contact and terminal pads.
 
     nets is (left strip, gate, right strip). Returns {net: [(x, y)]} of the points where a
-    stub can start, and the strips that go to a rail as (x, end y).
+    stub can start, and the strips that go to a rail as (x, net).
     """
     kit.place(top, device, x, y)
     left, gate, right = nets
@@ -247,6 +247,8 @@ def main():
     # The well is tied to ta, the tail of the fast pair, which follows sense at half its swing
     # from a low impedance. Its junction then stays off sense, and the pieces' own capacitance
     # to the well is half bootstrapped.
+    # The deck sets no NWell enclosure of a resistor, so the well edge sits on the poly. It
+    # covers the heads as well, because the model counts them in the body area.
     centres, ends = resistors(top, cells["rhigh_piece"])
     array_right = centres[-1] + 0.25
     rect(top, NWELL, 0, -HEAD, array_right, BODY + HEAD)
@@ -338,7 +340,7 @@ def main():
     # BYPASS CAPACITORS BELOW THE ARRAY
     # XCA from xp and XCB from xn, bottom plates on sense
     cap_y = -7.0
-    for name, x in (("xp", 1.0), ("xn", 7.6)):
+    for x in (1.0, 7.6):
         kit.place(top, cells["cmim_bypass"], x, cap_y)
         rect(top, TOPMETAL1, x + 0.68, cap_y - 3.0, x + 2.32, cap_y + 1.0)
         top_plate_via(top, x + 1.5, cap_y - 2.2)

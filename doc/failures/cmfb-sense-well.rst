@@ -83,9 +83,10 @@ at tt and ss_hot with `signoff sim`. Attempts 4 to 8 started from the schematic 
      - 1.03, 1.13, stall at 0.735 us, 0.92
      - 70.3, 65.9
    * - 6
-     - a well per leg tied to its middle node (ra5, rb5), 129 fF on each, none on sense
+     - a well per leg tied to its middle node (ra5, rb5), 129 fF on each (estimate, not drawn), none
+       on sense
      - 1.87, stall at 0.957 us, stall at 1.047 us, stall at 0.537 us
-     - 93.5, 0 (X1 loops)
+     - 93.5, 0 as printed for the X1 loops
    * - 7
      - as 4 with both bypass capacitors 4.24 x 4.24 um (twice the area)
      - 1.13, 1.27, 1.66, stall at 0.540 us
