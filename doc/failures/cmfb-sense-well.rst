@@ -152,7 +152,8 @@ show where the margin of attempts 9 and 10 went:
 
 The larger bypass buys that capacitance back. It adds about 5 fF a side to X, and the f0 bench
 at ss_hot gave f0_high_max 432.6 MHz against 448.8 MHz (schematic of attempt 9 and the same with
-3.5 x 3.5 um), q2_control 0.775 against 0.777. No capacitor bank was changed.
+3.5 x 3.5 um), q2_control 0.775 against 0.777. With the extracted gm_cmfb of attempt 14 the same
+bench gave 423.4 MHz and 0.779. No capacitor bank was changed.
 
 The stalls at ff_cold in attempts 9 and 10 come from the deck's numerics and not from the
 circuit. With the ta junction at 0, 40, 60, 80, 104, 107, 130 and 170 fF (schematic of attempt 9)
