@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test demo tables signoff plots crossings clean
+.PHONY: setup test demo tables signoff layout plots crossings clean
 
 setup: $(VENV)/.done
 
@@ -22,17 +22,26 @@ demo: setup
 tables: setup
 	$(PYTHON) sizing/extract.py
 
-signoff: setup
+signoff: setup layout
 	signoff run signoff/iguana_biquad.toml
+
+# LAYOUT
+# build/gds/gm_cell.gds and build/gds/gm_cmfb.gds, which both sign-off configurations read.
+# The scripts run one after the other because the kit's PCells must not run in parallel.
+layout: setup
+	$(PYTHON) layout/gm_cell.py
+	$(PYTHON) layout/gm_cmfb.py
 
 clean:
 	rm -rf build
 
 # PLOTS
-# doc/plots/response.png, AC responses of the schematic at tt; needs matplotlib
-plots: setup
+# doc/plots/response.png, AC responses of the schematic at tt, and a picture of each drawn cell
+# from its GDS; needs matplotlib
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/response.py
+	$(PYTHON) doc/plots/layout.py
 
 # CROSSINGS
 # doc/crossings.md, supply ramp and f0 ends at the crossing corners, outside CI
