@@ -12,6 +12,14 @@ Iqn iqn 0 50u
 * high range and 1 for the low range, so one deck serves every corner's supply.
 Erange range 0 vdd 0 0
 
+* SURROUNDING BLOCKS
+* Bias, tuning, offset loop and capacitor bank stay on their schematics. They are included here
+* rather than listed as cells, so the configuration holds the drawn core alone.
+.include ../spice/bias.spice
+.include ../spice/predist.spice
+.include ../spice/offset_loop.spice
+.include ../spice/capbank.spice
+
 * BIAS AND TUNING
 Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vcq1 vdd 0 bias
 Xpf itp itn vcf1 vcf2 vcq1 vcq2 eref vnh vdd 0 predist
