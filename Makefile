@@ -26,11 +26,15 @@ signoff: setup layout
 	signoff run signoff/iguana_biquad.toml
 
 # LAYOUT
-# build/gds/gm_cell.gds and build/gds/gm_cmfb.gds, which both sign-off configurations read.
-# The scripts run one after the other because the kit's PCells must not run in parallel.
+# build/gds/gm_cell.gds and build/gds/gm_cmfb.gds and their extracted netlists, which both
+# sign-off configurations read. The scripts run one after the other because the kit's PCells
+# must not run in parallel. Magic's netlist leaves out the n-well junctions and writes every
+# npn13G2 with self-heating on, so layout/extraction.py adds both before any bench reads it.
 layout: setup
 	$(PYTHON) layout/gm_cell.py
 	$(PYTHON) layout/gm_cmfb.py
+	signoff extract signoff/gm_core.toml gm_cell gm_cmfb
+	$(PYTHON) layout/extraction.py gm_cell gm_cmfb
 
 clean:
 	rm -rf build
