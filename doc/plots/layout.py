@@ -68,14 +68,25 @@ def plot_cell(path, name, output):
         if not polygons:
             continue
         drawn += len(polygons)
-        axis.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors=colour,
-                                           alpha=0.45, linewidths=0.3, label=layer_name))
+        # MIM shares the n-well colour in the kit's properties, so it is hatched
+        hatched = layer_name == "MIM"
+        axis.add_collection(PolyCollection(polygons, facecolors="none" if hatched else colour,
+                                           edgecolors=colour, hatch="xxx" if hatched else None,
+                                           alpha=0.45 if not hatched else 0.9, linewidths=0.3,
+                                           label=layer_name))
     if not drawn:
         raise LayoutPlotError(f"{path}: {name} has no shapes on the plotted layers")
 
+    # Labels side by side within 4 % of the cell are turned upright so they do not overlap.
+    near = 0.04 * max(width, height)
     for text, (x, y), metal in ports:
+        crowded = any(abs(x - u) < near and abs(y - v) < near / 4 and (u, v) != (x, y)
+                      for _, (u, v), _ in ports)
         axis.plot(x, y, marker="+", color="black", markersize=4, linewidth=0)
-        axis.annotate(text, (x, y), xytext=(2, 2), textcoords="offset points", fontsize=6)
+        axis.annotate(text, (x, y), xytext=(0, -3) if crowded else (2, 2),
+                      textcoords="offset points", fontsize=5 if crowded else 6,
+                      rotation=90 if crowded else 0, ha="center" if crowded else "left",
+                      va="top" if crowded else "bottom")
 
     axis.set_xlim(x0 - 0.02 * width, x1 + 0.02 * width)
     axis.set_ylim(y0 - 0.02 * height, y1 + 0.02 * height)
