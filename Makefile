@@ -30,10 +30,12 @@ signoff: setup layout
 # sign-off configurations read. The scripts run one after the other because the kit's PCells
 # must not run in parallel. Magic's netlist leaves out the n-well junctions and writes every
 # npn13G2 with self-heating on, so layout/extraction.py adds both before any bench reads it.
+# signoff extract runs with the own netlist unset, because with it set the tool writes that
+# netlist back in place of Magic's and a second make would add the junctions twice.
 layout: setup
 	$(PYTHON) layout/gm_cell.py
 	$(PYTHON) layout/gm_cmfb.py
-	signoff extract signoff/gm_core.toml gm_cell gm_cmfb
+	signoff extract -D extracted= signoff/gm_core.toml gm_cell gm_cmfb
 	$(PYTHON) layout/extraction.py gm_cell gm_cmfb
 
 clean:
