@@ -31,7 +31,8 @@ Ex2p x2p 0 vcm 0 1
 Ex2n x2n 0 vcm 0 1
 
 * CORE UNDER TEST
-* gm12 and the X1 CMFB, the probe between the CMFB output and the controlled fold sources
+* gm12 and the X1 CMFB, with a double-injection probe between the CMFB output and the
+* controlled fold sources. The probe is 0 V and 0 A at DC, so the loop keeps its operating point.
 Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd 0 gm_cell
 Xcmfb1 x1p x1n vcm vcm1_drive ibias vdd 0 gm_cmfb
 Vprobe vcm1 vcm1_drive dc 0 ac 0
