@@ -57,6 +57,9 @@ def read_wells(path):
 def with_junctions(netlist, wells):
     """The extracted subcircuit with one capacitor to the substrate for every well."""
     lines = netlist.splitlines()
+    if not lines or "extracted by Magic" not in lines[0] or any(
+            line.lower().startswith("cwell") for line in lines):
+        raise ExtractionError("the netlist is not Magic's own, or already holds well junctions")
     ends = [i for i, line in enumerate(lines) if re.match(r"\s*\.ends\b", line, re.I)]
     header = [line for line in lines if re.match(r"\s*\.subckt\b", line, re.I)]
     if len(ends) != 1 or len(header) != 1:

@@ -108,6 +108,10 @@ def test_junctions_go_in_before_ends_on_the_well_net():
 def test_unknown_well_net_and_broken_netlists_fail():
     with pytest.raises(extraction.ExtractionError):
         extraction.with_junctions(NETLIST, [{"net": "nowhere", "area_um2": 1, "perimeter_um": 4}])
+    once = extraction.with_junctions(NETLIST, [{"net": "tp", "area_um2": 1, "perimeter_um": 4}])
+    for twice in (once, once.replace("extracted by Magic", "extracted by the project")):
+        with pytest.raises(extraction.ExtractionError):
+            extraction.with_junctions(twice, [{"net": "tp", "area_um2": 1, "perimeter_um": 4}])
     with pytest.raises(extraction.ExtractionError):
         extraction.with_junctions(NETLIST.replace(".ends cell", ""),
                                  [{"net": "tp", "area_um2": 1, "perimeter_um": 4}])
