@@ -76,15 +76,4 @@ XMNC1 outp vnc np vss sg13_lv_nmos w=12u l=1u ng=6
 XMN2 nn vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
 XMNC2 outn vnc nn vss sg13_lv_nmos w=12u l=1u ng=6
 
-* ESTIMATED WIRE LOADS
-CWFP fp vss 5f                                                ; about 40 um from the quad to the cascode well
-CWFN fn vss 5f
-CWXP outp vss 4f
-CWXN outn vss 4f
-
-* ESTIMATED WELL JUNCTIONS
-* the 7.2 x 4 um n-well of XMO; 8 fF is the kit's deep n-well diode of that area and perimeter
-* at 2.6 V, because the kit models no plain n-well junction
-CWTP tp vss 8f
-CWTN tn vss 8f
 .ends gm_cell
