@@ -11,7 +11,7 @@ import kit  # noqa: E402
 from kit import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKOX  # noqa: E402
 
 TOP = gdstk.Cell("gm_cell")
-SHAPES = []  # (net, layer, x0, y0, x1, y1) of every drawn metal, for a short check while drawing
+SHAPES = []  # (net, layer, x0, y0, x1, y1) of every strap drawn here
 
 QX = 32.0  # quad centre; the quad is mirrored about y = 0 like the two halves
 PITCH_X = 3.15
@@ -97,9 +97,6 @@ class Half:
             kit.place(TOP, CELLS[name].cell, x, y)
         else:
             kit.place(TOP, CELLS[name].cell, x, -y, x_reflection=True)
-
-    def label(self, metal, text, x, y):
-        kit.label(TOP, metal, text, x, self.side * y)
 
     # PRIMITIVES
     def gate_contact(self, net, x, y):
@@ -466,17 +463,37 @@ def ports():
         kit.label(TOP, metal, net, x, y)
 
 
-# WELLS FILE
-def wells():
-    flat = TOP.copy("wells").flatten()
-    shapes = unary_union([Polygon(p.points) for p in flat.get_polygons(layer=NWELL[0], datatype=NWELL[1])])
-    probes = {"vdd": [(12.0, 12.0), (12.0, -12.0)], "tp": [(QX + 1.88, 12.0)], "tn": [(QX + 1.88, -12.0)]}
+# OWN CHECKS
+def net_spacing(shapes):
+    """Pairs of straps on different nets closer than the metal's space, of those drawn here."""
+    spaces = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}
+    misses = []
+    for layer, space in spaces.items():
+        boxes = sorted((s for s in shapes if s[1] == layer), key=lambda s: s[2])
+        for i, a in enumerate(boxes):
+            for b in boxes[i + 1:]:
+                if b[2] > a[4] + space:
+                    break
+                dx = max(b[2] - a[4], a[2] - b[4], 0.0)
+                dy = max(b[3] - a[5], a[3] - b[5], 0.0)
+                if a[0] != b[0] and (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                    misses.append((a, b))
+    return misses
+
+
+def well_entries(cell, probes):
+    """Area and perimeter of every n-well, named by the net whose probe point lies in it."""
+    flat = cell.copy(cell.name + "_wells").flatten()
+    polygons = [Polygon(p.points) for p in flat.get_polygons(layer=NWELL[0], datatype=NWELL[1])]
+    wells = unary_union(polygons)
     entries = []
-    for part in getattr(shapes, "geoms", [shapes]):
-        nets = [net for net, points in probes.items() if any(part.covers(Point(p)) for p in points)]
+    for part in getattr(wells, "geoms", [wells]):
+        if part.is_empty:
+            continue
+        nets = {net for net, points in probes.items() if any(part.covers(Point(p)) for p in points)}
         if len(nets) != 1:
-            raise SystemExit(f"n-well at {part.bounds} has no single net: {nets}")
-        entries.append({"net": nets[0], "area_um2": round(part.area, 3),
+            raise ValueError(f"n-well at {part.bounds} is on {sorted(nets) or 'no net'}")
+        entries.append({"net": nets.pop(), "area_um2": round(part.area, 3),
                         "perimeter_um": round(part.length, 3)})
     return entries
 
@@ -490,11 +507,17 @@ def main():
     draw_centre()
     ports()
     path = kit.write(TOP)
-    entries = wells()
+    probes = {"vdd": [(12.0, 12.0), (12.0, -12.0)], "tp": [(QX + 1.95, 12.0)], "tn": [(QX + 1.95, -12.0)]}
+    entries = well_entries(TOP, probes)
     (kit.GDS / "gm_cell.wells.json").write_text(json.dumps(entries, indent=1) + "\n")
     (x0, y0), (x1, y1) = TOP.bounding_box()
     print(f"gm_cell: {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(entries)} n-wells")
-    return kit.check_rules(TOP)
+
+    misses = net_spacing(SHAPES)
+    for a, b in misses:
+        print(f"gm_cell: {a[0]} and {b[0]} too close on layer {a[1][0]} near ({a[2]:.2f}, {a[3]:.2f}) MISS")
+    print(f"gm_cell: straps of different nets {'ok' if not misses else 'MISS'}")
+    return kit.check_rules(TOP) + len(misses)
 
 
 if __name__ == "__main__":
