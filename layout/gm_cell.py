@@ -494,8 +494,15 @@ def well_entries(cell, probes):
         if len(nets) != 1:
             raise ValueError(f"n-well at {part.bounds} is on {sorted(nets) or 'no net'}")
         entries.append({"net": nets.pop(), "area_um2": round(part.area, 3),
-                        "perimeter_um": round(part.length, 3)})
+                        "perimeter_um": round(part.length, 3), "shape": part})
     return entries
+
+
+def well_space(entries):
+    """Least space between two n-wells on different nets."""
+    gaps = [a["shape"].distance(b["shape"]) for i, a in enumerate(entries) for b in entries[i + 1:]
+            if a["net"] != b["net"]]
+    return min(gaps) if gaps else float("inf")
 
 
 def main():
@@ -509,15 +516,18 @@ def main():
     path = kit.write(TOP)
     probes = {"vdd": [(12.0, 12.0), (12.0, -12.0)], "tp": [(QX + 1.95, 12.0)], "tn": [(QX + 1.95, -12.0)]}
     entries = well_entries(TOP, probes)
-    (kit.GDS / "gm_cell.wells.json").write_text(json.dumps(entries, indent=1) + "\n")
+    wells = [{key: value for key, value in entry.items() if key != "shape"} for entry in entries]
+    (kit.GDS / "gm_cell.wells.json").write_text(json.dumps(wells, indent=1) + "\n")
     (x0, y0), (x1, y1) = TOP.bounding_box()
     print(f"gm_cell: {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(entries)} n-wells")
+    space = well_space(entries)
+    print(f"gm_cell: n-well space between nets {space:.2f} um (at least 1.8) {'ok' if space >= 1.8 else 'MISS'}")
 
     misses = net_spacing(SHAPES)
     for a, b in misses:
         print(f"gm_cell: {a[0]} and {b[0]} too close on layer {a[1][0]} near ({a[2]:.2f}, {a[3]:.2f}) MISS")
     print(f"gm_cell: straps of different nets {'ok' if not misses else 'MISS'}")
-    return kit.check_rules(TOP) + len(misses)
+    return kit.check_rules(TOP) + len(misses) + (space < 1.8)
 
 
 if __name__ == "__main__":

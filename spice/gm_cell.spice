@@ -76,4 +76,6 @@ XMNC1 outp vnc np vss sg13_lv_nmos w=12u l=1u ng=6
 XMN2 nn vnb vss vss sg13_lv_nmos w=12u l=1u ng=6
 XMNC2 outn vnc nn vss sg13_lv_nmos w=12u l=1u ng=6
 
+* The drawn cell's extraction carries the wire loads and its wells file the n-well junctions, so
+* this netlist alone simulates without either.
 .ends gm_cell

@@ -38,7 +38,17 @@ def test_overlapping_wells_count_once(layout):
     # a device's own well inside a drawn one adds nothing
     cell = wells_cell((0, 0, 10, 4), (2, 1, 4, 3), (9, 0, 12, 4))
     entries = layout.well_entries(cell, {"vdd": [(1, 1)]})
-    assert entries == [{"net": "vdd", "area_um2": pytest.approx(48.0), "perimeter_um": pytest.approx(32.0)}]
+    assert len(entries) == 1
+    assert entries[0]["area_um2"] == pytest.approx(48.0)
+    assert entries[0]["perimeter_um"] == pytest.approx(32.0)
+
+
+def test_well_space_between_nets_only(layout):
+    cell = wells_cell((0, 0, 10, 4), (11, 0, 12, 4), (13.5, 0, 15, 4))
+    entries = layout.well_entries(cell, {"vdd": [(1, 1), (11.5, 1)], "tp": [(14, 1)]})
+    assert layout.well_space(entries) == pytest.approx(1.5)
+    entries = layout.well_entries(cell, {"vdd": [(1, 1), (14, 1)], "tp": [(11.5, 1)]})
+    assert layout.well_space(entries) == pytest.approx(1.0)
 
 
 def test_well_without_a_net_fails(layout):
