@@ -250,7 +250,7 @@ def draw_half(side, nets):
     sink = Placed(h, "sink", sink_x, 6.6)
     sink_cascode = Placed(h, "sink", sink_x, 9.5)
     right = sink.right
-    h.rect(out, METAL2, cascode_out.strips[0] - 0.15, 10.35, right + 1.6, 10.65)
+    h.rect(out, METAL2, cascode_out.strips[0] - 0.15, 10.35, TRUNKS[TRUNK_NETS[-1]] + 0.6, 10.65)
     for i in (1, 3, 5):
         sink_cascode.via_on(out, i, 10.5)
     for i in (0, 2, 4, 6):
@@ -296,7 +296,7 @@ def draw_half(side, nets):
             continue
         h.wire(net, METAL4, [(TRUNKS[net], y), (TRACK_END[net], y)])
         h.via(net, 3, TRUNKS[net], y)
-    h.wire("vss", METAL4, [(TRUNKS["vss"], 3.0), (sink_x + 0.3, 3.0)])
+    h.wire("vss", METAL4, [(23.9, 3.0), (TRUNKS["vss"], 3.0)])
     h.via("vss", 3, TRUNKS["vss"], 3.0)
     h.stack("vdd", 9.6, (tap_y0 + tap_y1) / 2, 4)
     h.wire("vdd", METAL4, [(TRUNKS["vdd"], (tap_y0 + tap_y1) / 2), (9.6, (tap_y0 + tap_y1) / 2)])
@@ -307,10 +307,11 @@ def draw_half(side, nets):
 TRACKS = {"vpc": 8.5, "vcasp": 7.9, "vcmfb": 7.3, "vplp": 6.7, "vpln": 6.7, "vnc": 6.1, "vcasn": 5.5,
           "vnb": 10.4}
 TRACK_END = {"vpc": QX - 5.31, "vcasp": QX + 4.81, "vcmfb": 19.95, "vplp": 21.81, "vpln": 21.81,
-             "vnc": QX + 15.83, "vcasn": 15.95, "vnb": QX + 16.48}
+             "vnc": 18.52, "vcasn": 10.85, "vnb": 10.85}
 TRUNK_NETS = ["vdd", "vss", "vnb", "vnc", "vcasn", "vpc", "vcasp", "vcmfb", "vplp", "vpln", "vc1", "vc2",
               "vpl"]
-TRUNKS = {net: 0.5 + 0.6 * i for i, net in enumerate(TRUNK_NETS)}
+TRUNKS = {net: QX + 17.3 + 0.6 * i for i, net in enumerate(TRUNK_NETS)}  # right of the sinks
+LEFT = 8.9
 
 
 # CENTRE
@@ -327,20 +328,21 @@ def draw_centre():
                  "vss"]
     for i, (g0, g1) in enumerate(row.gates):
         x = (g0 + g1) / 2
-        above = gate_nets[i] == "inp" or i == 13
+        above = gate_nets[i] != "inn"
         y = 0.51 if above else -0.51
         h.poly(x - 0.15, 0.33 if above else -0.66, x + 0.15, 0.66 if above else -0.33)
         h.contact(x, y)
         h.rect(gate_nets[i], METAL1, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
     first_inp = (row.gates[1][0] + row.gates[1][1]) / 2
     last_inp = (row.gates[12][0] + row.gates[12][1]) / 2
-    h.rect("inp", METAL1, 15.35, 0.36, last_inp + 0.16, 0.66)
-    first_inn = (row.gates[3][0] + row.gates[3][1]) / 2
-    h.rect("inn", METAL1, first_inn - 0.16, -0.66, 24.05, -0.36)
-    # dummies to their outer sources
+    h.rect("inp", METAL1, first_inp - 0.16, 0.36, last_inp + 0.16, 0.66)
+    last_inn = (row.gates[10][0] + row.gates[10][1]) / 2
+    h.rect("inn", METAL1, 15.35, -0.66, last_inn + 0.16, -0.36)
+
+    # dummies to their outer sources and the tie above
     x0 = (row.gates[0][0] + row.gates[0][1]) / 2
-    h.rect("vss", METAL1, row.strips[0] - 0.08, -0.66, x0 + 0.16, -0.36)
-    h.rect("vss", METAL1, row.strips[0] - 0.08, -0.36, row.strips[0] + 0.08, 0.0)
+    h.rect("vss", METAL1, row.strips[0] - 0.08, 0.36, x0 + 0.16, 0.66)
+    h.rect("vss", METAL1, row.strips[0] - 0.08, 0.0, row.strips[0] + 0.08, 0.9)
     x13 = (row.gates[13][0] + row.gates[13][1]) / 2
     h.rect("vss", METAL1, x13 - 0.16, 0.36, row.strips[14] + 0.08, 0.66)
     h.rect("vss", METAL1, row.strips[14] - 0.08, 0.0, row.strips[14] + 0.08, 0.9)
@@ -367,10 +369,14 @@ def draw_centre():
     h.via("vss", 3, 23.9, -3.0)
 
     # inputs to the left edge
-    h.stack("inp", 15.5, 0.51, 4)
-    h.wire("inp", METAL4, [(0.0, 0.51), (15.5, 0.51)])
-    h.stack("inn", 23.9, -0.51, 4)
-    h.wire("inn", METAL4, [(0.0, -0.51), (23.9, -0.51)])
+    # inp rises on Metal2 between two strips whose stubs run down, which keeps it 2.7 um from inn.
+    x3 = (row.gates[3][0] + row.gates[3][1]) / 2
+    h.via("inp", 1, x3, 0.51)
+    h.wire("inp", METAL2, [(x3, 0.51), (x3, 2.2)])
+    h.stack("inp", x3, 2.2, 4, bottom=2)
+    h.wire("inp", METAL4, [(LEFT, 2.2), (x3, 2.2)], width=0.24)
+    h.stack("inn", 15.5, -0.51, 4)
+    h.wire("inn", METAL4, [(LEFT, -0.51), (15.5, -0.51)], width=0.24)
 
     # E34 CASCODE
     cascode = Placed(h, "cascode_34", 16.3, 3.0)
@@ -452,8 +458,8 @@ def draw_centre():
 
 
 def ports():
-    right = QX + 6.9 + CELLS["sink"].width + 1.6
-    places = {"inp": (METAL4, 0.2, 0.51), "inn": (METAL4, 0.2, -0.51),
+    right = TRUNKS[TRUNK_NETS[-1]] + 0.6
+    places = {"inp": (METAL4, LEFT + 0.1, 2.2), "inn": (METAL4, LEFT + 0.1, -0.51),
               "outp": (METAL2, right - 0.2, 10.5), "outn": (METAL2, right - 0.2, -10.5)}
     for net in TRUNK_NETS:
         places[net] = (METAL3, TRUNKS[net], -15.4)
