@@ -16,6 +16,7 @@ SHAPES = []  # (net, layer, x0, y0, x1, y1) of every strap drawn here
 QX = 32.0  # quad centre; the quad is mirrored about y = 0 like the two halves
 PITCH_X = 3.15
 ROW_Y = 3.13
+TIE_Y = (1.2, 1.56)  # substrate ties beside the input row, kept 0.54 um off the input bars
 VPB_X = 9.15  # cross-chip Metal3 lines on the gate pads of the boost diode and the mirror
 M34_X = 14.55
 
@@ -278,7 +279,7 @@ def draw_half(side, nets):
     h.stack("vnb", pad[0], pad[1], 3)
     h.wire("vnb", METAL3, [pad, (pad[0], TRACKS["vnb"])])
     h.via("vnb", 3, pad[0], TRACKS["vnb"])
-    bleed.strap("vss", 0, 1.08)
+    bleed.strap("vss", 0, TIE_Y[0])
     h.rect(nets["e"], METAL1, bleed.strips[1] - 0.145, 2.33, bleed.strips[1] + 0.145, 2.77)
     x = bleed.via_on(nets["e"], 1, 2.55, top=3)
     h.wire(nets["e"], METAL3, [(x, 2.55), (x, 1.2)])
@@ -342,10 +343,10 @@ def draw_centre():
     # dummies to their outer sources and the tie above
     x0 = (row.gates[0][0] + row.gates[0][1]) / 2
     h.rect("vss", METAL1, row.strips[0] - 0.08, 0.36, x0 + 0.16, 0.66)
-    h.rect("vss", METAL1, row.strips[0] - 0.08, 0.0, row.strips[0] + 0.08, 0.9)
+    h.rect("vss", METAL1, row.strips[0] - 0.08, 0.0, row.strips[0] + 0.08, TIE_Y[0])
     x13 = (row.gates[13][0] + row.gates[13][1]) / 2
     h.rect("vss", METAL1, x13 - 0.16, 0.36, row.strips[14] + 0.08, 0.66)
-    h.rect("vss", METAL1, row.strips[14] - 0.08, 0.0, row.strips[14] + 0.08, 0.9)
+    h.rect("vss", METAL1, row.strips[14] - 0.08, 0.0, row.strips[14] + 0.08, TIE_Y[0])
 
     for i, x in enumerate(row.strips):
         net = drains.get(i, "vss")
@@ -361,10 +362,10 @@ def draw_centre():
     h.via("e2", 2, QX - PITCH_X, -1.2)
 
     # substrate ties above and below the row
-    h.tap("vss", 11.0, 0.9, 23.44, 1.26, p_type=True)
-    h.tap("vss", 11.0, -1.26, 23.44, -0.9, p_type=True)
-    h.via("vss", 1, row.strips[1], -1.08)
-    h.via("vss", 1, row.strips[13], -1.08)
+    h.tap("vss", 11.0, TIE_Y[0], 23.44, TIE_Y[1], p_type=True)
+    h.tap("vss", 11.0, -TIE_Y[1], 23.44, -TIE_Y[0], p_type=True)
+    for i in (1, 13):
+        h.via("vss", 1, row.strips[i], -sum(TIE_Y) / 2)
     h.wire("vss", METAL3, [(row.strips[14], -1.8), (23.9, -1.8), (23.9, -3.0)])
     h.via("vss", 3, 23.9, -3.0)
 
@@ -397,7 +398,7 @@ def draw_centre():
 
     # E34 BLEED
     bleed = Placed(h, "bleed", 11.2, 3.0)
-    bleed.strap("vss", 0, 1.08)
+    bleed.strap("vss", 0, TIE_Y[0])
     h.rect("e34", METAL1, bleed.strips[1] - 0.08, 2.35, bleed.strips[1] + 0.08, 3.0)
     h.rect("e34", METAL1, bleed.strips[1] - 0.08, 2.35, cascode.strips[0], 2.65)
     pad = bleed.gate_bar("vnb", below=False)
@@ -407,7 +408,7 @@ def draw_centre():
 
     # BOOST CHAIN
     pair = Placed(n, "boost_pair", 16.3, 3.0)
-    pair.strap("vss", 0, 1.08)
+    pair.strap("vss", 0, TIE_Y[0])
     for i, net in ((0, "vnb"), (1, "vnc")):
         x = (pair.gates[i][0] + pair.gates[i][1]) / 2
         n.poly(pair.gates[i][0], pair.top, pair.gates[i][1], pair.top + 0.18)
