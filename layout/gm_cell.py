@@ -160,7 +160,8 @@ class Placed:
 
 # OUTER HALVES
 def draw_half(side, nets):
-    """One signal half: fold devices in the vdd well, output cascode in its own well, sinks."""
+    """One signal half, with the fold devices in the vdd well, the output cascode in its own well
+    and the sinks."""
     h = Half(side)
     f, t, out, mid, fixed_gate = nets["f"], nets["t"], nets["out"], nets["mid"], nets["fixed"]
     base = 9.5
@@ -187,7 +188,7 @@ def draw_half(side, nets):
     pads = {name: device.gate_bar(gate_nets[name]) for name, device in lv.items()}
     pads["fold_cascode"] = cascode.gate_bar("vpc")
 
-    # fold node: drains of the fold sources and the sources of the fold cascode
+    # FOLD NODE
     tap_x = QX + 1.95
     first = lv["mirror_out"].strips[1]
     h.rect(t, METAL2, first - 0.15, 11.35, tap_x + 0.15, 11.65)
@@ -223,7 +224,6 @@ def draw_half(side, nets):
         h.via(net, 3, x, TRACKS[net])
 
     # F NODE
-    # The fold cascode drains drop on Metal2 straight to the strap over the quad collectors.
     strap_y = ROW_Y + 1.24
     for i in (1, 3):
         x = cascode.via_on(f, i, base + 0.25)
@@ -340,7 +340,7 @@ def draw_centre():
     last_inn = (row.gates[10][0] + row.gates[10][1]) / 2
     h.rect("inn", METAL1, 15.35, -0.66, last_inn + 0.16, -0.36)
 
-    # dummies to their outer sources and the tie above
+    # dummies tied to vss
     x0 = (row.gates[0][0] + row.gates[0][1]) / 2
     h.rect("vss", METAL1, row.strips[0] - 0.08, 0.36, x0 + 0.16, 0.66)
     h.rect("vss", METAL1, row.strips[0] - 0.08, 0.0, row.strips[0] + 0.08, TIE_Y[0])
@@ -437,13 +437,13 @@ def draw_centre():
     for x, y, mirror in ((QX - PITCH_X, ROW_Y, False), (QX + PITCH_X, ROW_Y, False),
                          (QX - PITCH_X, -ROW_Y, True), (QX + PITCH_X, -ROW_Y, True)):
         kit.place(TOP, NPN, x, y, x_reflection=mirror)
-    # bases: vc1 on the left column, vc2 on the right
+    # bases by column
     for x, net, y in ((QX - PITCH_X - 0.7, "vc1", 1.85), (QX + PITCH_X + 0.7, "vc2", -1.85)):
         h.rect(net, METAL1, x - 0.15, -ROW_Y + 1.02, x + 0.15, ROW_Y - 1.02)
         h.stack(net, x, y, 4)
         h.wire(net, METAL4, [(TRUNKS[net], y), (x, y)])
         h.via(net, 3, TRUNKS[net], y)
-    # emitters: e1 crosses on Metal3 and e2 on Metal2, over equal lengths
+    # The emitter straps cross on Metal3 (e1) and Metal2 (e2) and have equal lengths.
     left, right = QX - PITCH_X, QX + PITCH_X
     h.via("e1", 2, left, ROW_Y)
     h.via("e1", 2, right, -ROW_Y)
