@@ -309,7 +309,9 @@ TRACKS = {"vpc": 8.5, "vcasp": 7.9, "vcmfb": 7.3, "vplp": 6.7, "vpln": 6.7, "vnc
           "vnb": 10.4}
 TRACK_END = {"vpc": QX - 5.31, "vcasp": QX + 4.81, "vcmfb": 19.95, "vplp": 21.81, "vpln": 21.81,
              "vnc": 18.52, "vcasn": 10.85, "vnb": 10.85}
-TRUNK_NETS = ["vdd", "vss", "vnb", "vnc", "vcasn", "vpc", "vcasp", "vcmfb", "vplp", "vpln", "vc1", "vc2",
+# The tuning lines sit between the supply trunks, because coupling from the loop-driven gate lines
+# onto vc1 and vc2 stalled the power-up at ff_cold in the predistortion diodes.
+TRUNK_NETS = ["vc1", "vdd", "vc2", "vss", "vnb", "vnc", "vcasn", "vpc", "vcasp", "vcmfb", "vplp", "vpln",
               "vpl"]
 TRUNKS = {net: QX + 17.3 + 0.6 * i for i, net in enumerate(TRUNK_NETS)}  # right of the sinks
 LEFT = 8.9
