@@ -27,10 +27,11 @@ Rsn inn cmi 50
 Cop outp 0 200f
 Con outn 0 200f
 
-* 5 ns step limit: at 20 ns the VBIC predistortion diode stalled ngspice in the ramp at ff_cold
+* 1 ns step limit: the VBIC predistortion diode stalled ngspice at the end of the ramp, at 20 ns
+* with the schematic at ff_cold and at 5 ns with the drawn core at ss_cold and ff_cold
 .control
 set num_threads=1
-tran 10n 12u 0 5n
+tran 10n 12u 0 1n
 
 * CM ERRORS
 * X1 and X2 against vcm, and vcm against its own level at the end of the ramp window
