@@ -27,8 +27,7 @@ signoff: setup layout
 
 # LAYOUT
 # build/gds/gm_cell.gds and build/gds/gm_cmfb.gds and their extracted netlists, which both
-# sign-off configurations read. The scripts run one after the other because the kit's PCells
-# must not run in parallel. Magic's netlist leaves out the n-well junctions and writes every
+# sign-off configurations read. Magic's netlist leaves out the n-well junctions and writes every
 # npn13G2 with self-heating on, so layout/extraction.py adds both before any bench reads it.
 # signoff extract runs with the own netlist unset, because with it set the tool writes that
 # netlist back in place of Magic's and a second make would add the junctions twice.

@@ -225,15 +225,15 @@ def net_names(plot):
     return names
 
 
-def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=3):
+def settle(context, setting, name="settle", ramp=1e-6, stop=5e-6, trtol=1):
     """Powers the biquad up in a transient and returns .nodeset lines of its end state.
 
     The DC solver of ngspice often fails on the whole biquad from its own first guess, while a
     supply ramp always lands on the working point; the nodesets then steer the operating point.
     With the default trtol of 7 the step can jump the CM edge near the end of the ramp (X rises
     0.25 V in 4 ns at 0.55 us at ff_cold), and Newton then fails at the predistortion diode.
-    trtol = 3 follows that edge; at ff_cold it ran 26 s against 35 s for a run that the default
-    did not stall. trtol = 1 follows it too, at 30 s.
+    trtol = 3 followed that edge on the schematic, but with the drawn core it stalled there at
+    ss_cold and ff_cold. trtol = 1 follows it at both (17 s a run, six at once).
     """
     pin_lines = pins(setting, ramp=ramp, ramp_currents=True)
     plot = power_up(context, name, "power-up to the working point", pin_lines, stop,
@@ -251,7 +251,7 @@ def power_up(context, name, title, pin_lines, stop, saved_from, trtol):
 
 
 def settle_and_step(context, setting, control_after, name="settle", ramp=1e-6, stop=5e-6,
-                    step_at=4.5e-6, edge=50e-9, trtol=3):
+                    step_at=4.5e-6, edge=50e-9, trtol=1):
     """Powers up at setting, then moves the Q pins to control_after; nodesets before and after.
 
     The Q pin currents rise with the supply to setting's values, hold there until step_at and

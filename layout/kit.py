@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -51,8 +53,18 @@ def device_cells(name, specs):
     """
     python = KIT / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes each preprocessed PCell module to one fixed name in the temporary
+    # folder and deletes it after import, so two scripts at once removed each other's files. Each
+    # run takes a private folder.
+    private = tempfile.mkdtemp(prefix="pycells-")
+    tempfile.tempdir = private
+    try:
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     library = pya.Library.library_by_name("SG13_dev")
     layout = pya.Layout()

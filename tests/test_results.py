@@ -77,3 +77,12 @@ def test_rows_that_share_their_about_text_keep_their_own_status(results, tmp_pat
     assert status["bandpass"] == "met on the schematic"
     assert status["retries_bandpass_mc"] == "met on the schematic"
 
+
+
+def test_core_table_takes_the_least_margin_of_each_corner(results, tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "CORE_SPEC", tmp_path)
+    write_run(tmp_path, [("core_cmfb_pm", "tt", 98.9), ("core_cmfb_pm", "tt", 73.8),
+                         ("core_cmfb_pm", "ff_cold", 65.6), ("core_cmfb_pm", "ff_cold", 97.0)])
+    table = results.table("abc1234", "gm_core")
+    assert cells(table, "core_cmfb_pm") == ["73.8", "", "", "65.6"]
+    assert "signoff/gm_core.toml" in table and "extracted layouts" in table

@@ -19,6 +19,12 @@ takes about 2.5 minutes. The slow-pair and fast-pair CMFB faults run through the
 now change the layout script as well as the schematic, so make layout extracts the faulty cell.
 With the fast pair swapped, the deck ran through at every corner and read 4.99 us.
 
+The power-ups of the command benches stalled at the same diode and instant in the first clean-clone
+run with the drawn core (f0, q, qends at ss_cold; swing, bandpass, tuning at ff_cold), at trtol = 3
+and the default 10 ns step. With trtol = 1 the two settle decks tried (f0 at ss_cold, bandpass at
+ff_cold) ran through in 17 s each, against 31 to 35 s with a 2 ns and 56 to 58 s with a 1 ns step
+limit, so every power-up of the command benches now runs at trtol = 1.
+
 The stall has the same source as the one in the note on the swing power-up stall, where trtol = 1
 on the late-tune orders was the fix. Both show that this diode's node is where ngspice first
 loses the step when many quads turn on at once.
