@@ -3,9 +3,11 @@ iguana-biquad datasheet
 
 iguana-biquad is a fully differential gm-C bandpass biquad on IHP SG13G2. Its centre frequency
 tunes from 25 to 400 MHz in two capacitor ranges by the ratio of two tuning currents, and its Q
-by the ratio of two more. Every figure here comes from the schematic (kit transistors and
-estimated wire loads). The corner results are the table of the README, written from the last whole
-sign-off run; this sheet gives the conditions and controls behind them.
+by the ratio of two more. The transconductors (gm_cell) and their CMFB amplifiers (gm_cmfb) are
+drawn, and the corner results simulate them from their extracted layouts, with every other block
+from its schematic (kit transistors and estimated wire loads). The corner results are the tables
+of the README, written from the last whole sign-off run; this sheet gives the conditions and
+controls behind them.
 
 .. image:: plots/response.png
 
@@ -102,15 +104,45 @@ Capacitors
 
 X2 carries the buffer and three more cell outputs than X1, so its fixed capacitor is smaller.
 
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - n-wells and their nets
+     - matching
+   * - gm_cell
+     - 48.3 um x 30.9 um (1492 um2)
+     - two on vdd (136 um2 each), one on tp and one on tn (24.5 um2 each)
+     - M1, M2 and the M3/M4 halves in one common-centroid row with end dummies; the npn quad
+       as a cross-quad with 12.56 um emitter straps on both sides
+   * - gm_cmfb
+     - 57.2 um x 54.6 um (3123 um2)
+     - one on ta under the sense resistors (603 um2), one on vdd (258 um2)
+     - sense legs interleaved ABBA; fast pair split in halves in common centroid
+
+.. image:: plots/gm_cell.png
+
+.. image:: plots/gm_cmfb.png
+
+The pictures come from the GDS that ``make layout`` writes (``make plots``, commit 86de3ef). Every
+device region lies within 5.9 um of its tie (LU.a and LU.b allow 20 um), as the layout scripts
+measure on their own geometry. The extracted netlists carry Magic's wire capacitance and the
+drawn wells' junctions.
+
 Known limits of this cut
 ------------------------
 
 - Two slow offset loops hold X1 and X2 within about 12 mV under mismatch, but at ratio 0.1 the gain
   mismatch of the quads (the kit draws a 10 % area error for each npn13G2 instance) still scatters
   Q and selectivity in some samples, so the mismatch selectivity row is not met there.
-- The CMFB sense resistors' n-well junction (about 170 fF) is not in the netlist yet.
+- The n-well junction under the offset loops' sense resistors (about 120 fF) is not in the
+  netlist. Those blocks are not drawn.
 - A power-up made straight at ratio 0.1 does not settle in some mismatch samples. Power up at mid
   tuning, then tune.
 - Input noise is far above the 15 nV/rtHz stretch row, dominated by the quads and the CM-mirror
   outputs.
-- No block is drawn yet, and no Verilog-A model exists yet.
+- Only gm_cell and gm_cmfb are drawn. No Verilog-A model exists yet.

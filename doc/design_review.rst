@@ -169,7 +169,8 @@ Review of the first cut
 The first cut met every corner row on the schematic. Its review ran short single-corner
 simulations of the netlists, benches and measurement code, and a whole CI run on a clean clone,
 and found where it is not yet a product. The measurement repairs (R3.4 to R3.8, R3.11, R3.12) and
-the circuit fixes (R3.1 to R3.3, R3.10, and R3.9 except the CMFB sense well) are in the product
+the circuit fixes (R3.1 to R3.3, R3.10, and R3.9 except the CMFB sense well, which came with the
+drawn gm_cmfb) are in the product
 netlist. The circuit fixes were designed on three branches and merged; the merged netlist first
 missed vlv_peak with the tuning pins open, which the offset-loop tail switch mended (note on open
 tuning pins and the offset loops). The figures in the fix column come from `signoff sim` runs of
@@ -281,12 +282,15 @@ whole run.
      - The well junctions of the CMFB sense resistors, the follower wells and the top-level
        wires carried no load.
      - serious
-     - Estimated well junctions of the fold and output cascodes, the buffer followers' wells and
-       a section of top-level wire loads are in the netlist. Open: the 170 fF sense-well junction
-       of gm_cmfb. With it the CM loop margin fell to 60.9 deg at tt and 57.7 deg at ff_cold, the
-       startup settle at tt rose from 0.86 to 1.80 us, and the startup deck stalled at ss_hot,
-       ss_cold and ff_cold (third attempt, note on the CMFB sense well).
-     - q and cmfb at four corners; signoff/pending
+     - Estimated well junctions of the buffer followers' wells and a section of top-level wire
+       loads are in the netlist. The drawn gm_cmfb puts its sense resistors over the least well
+       the rules allow (603 um2, 119 um of edge) and ties it to ta, the fast pair's tail, so the
+       sense node carries no junction. The bypass capacitors grew to 3.5 x 3.5 um to make up for
+       the resistors' own capacitance, which the well on sense had bootstrapped. The drawn wells'
+       junctions are in the extracted netlists (table below). Open: the well of the offset
+       loop's sense resistors, which is not drawn and whose 120 fF estimate stalled the ff_cold
+       power-up of the schematic (note on the CMFB sense well).
+     - startup and cmfb at four corners on the extracted core; signoff/pending
    * - R3.10
      - Comments disagreed with the operating point and many sizes had no reason.
      - minor
@@ -314,3 +318,79 @@ whole run.
        Q = 2 and sets its tone grid in the run.
      - tests/test_worst.py, tests/test_results.py, tests/test_bandpass_tran.py; own row
        bandpass_tran_at_q2
+
+Review of the drawn core
+------------------------
+
+gm_cell and gm_cmfb are drawn by the scripts in layout/ and pass DRC and LVS in the gm_core
+configuration. Every bench of the biquad simulates both from their extracted layouts, with every
+other block from its schematic. The figures below are from single-bench runs with `signoff sim`
+on the merged layouts unless a row names the whole run of the README table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Magic's netlist has no n-well junctions and writes every npn13G2 without the schematic's
+       selft=0, so the quads simulate with self-heating and the ss_hot and ss_cold operating
+       points of core_cmfb failed.
+     - serious
+     - make layout adds the junction of every drawn well (the kit's n-well to substrate diode at
+       the well's bias, 0 V where no bias is listed) and the schematic's selft to Magic's netlist,
+       and both configurations read that netlist. The drawn cells' schematics carry no estimated
+       loads, because ideal capacitors fail LVS.
+     - tests/test_layout.py; pex of gm_core; every row on the extracted core
+   * - L2
+     - F of the drawn gm_cell carries 4.9 fF of wire beside 5.7 fF of quad collectors, 3.5 fF of
+       fold-cascode drains and 9.1 fF of output-cascode source, about 23 fF at tt.
+     - serious
+     - F is one Metal2 strap over the collectors with straight drops from XMT and XMO, mirrored
+       for fn. The F pole over the response peak is 7.07 to 7.52 at the four corners with the
+       drawn core (README run), against 5.3 to 5.5 on the schematic with its 5 fF wire estimate
+       on F.
+       The extraction gives the drawn drain and source areas, which the schematic left to the
+       kit's pre-layout estimates (pre_layout=1). We have not split the rise between the two.
+     - fpole (own row fpole_ratio)
+   * - L3
+     - The first draw of gm_cell took the inputs across the bias trunks, 5.4 and 5.9 fF with
+       1.3 fF between them, and the top of the high range at ss_hot fell from 448.8 to
+       433.7 MHz.
+     - serious
+     - Trunks at the right edge, inputs 2.7 um apart and the substrate ties 0.54 um off the input
+       bars: 3.3 and 2.8 fF, 446.7 MHz (note on the drawn gm_cell's input wiring).
+     - f0 (f0_high_max)
+   * - L4
+     - Coupling from the offset-loop gate lines onto vc1 stalled the ff_cold power-up.
+     - minor
+     - vc1 and vc2 run between the supply trunks (note on the tuning-line coupling).
+     - startup
+   * - L5
+     - With both drawn cells, the power-ups stalled at the predistortion diode at the end of the
+       supply ramp at ss_cold and ff_cold, in the startup deck and in six command benches, and
+       the cmfb bench's operating point at ss_cold fell back to a transient op.
+     - serious
+     - The startup deck runs at a 1 ns step limit, the command benches' power-ups at trtol = 1,
+       and every operating point may take up to 500 Newton steps (note on the start-up stall with
+       the drawn core).
+     - startup, and every command bench's retries row
+   * - L6
+     - A slip in the drawn cell that the schematic does not share must not pass.
+     - serious
+     - The layout fault straps the gate of the fast-path mirror diode XNA to the db track. The
+       CMFB pair faults now patch the layout script together with the schematic and rebuild the
+       layout, so the benches read the faulty extracted cell.
+     - gm_core fault layout_mirror_gate_on_db (lvs:gm_cmfb); iguana_biquad faults
+       cmfb_slow_pair_swapped and cmfb_fast_pair_swapped (startup)
+   * - L7
+     - The CMFB loop of the drawn core had to be shown alone on its extracted netlist.
+     - serious
+     - Bench core_cmfb: gm12 closed by its gm_cmfb, the capacitor bank and the next cell's input
+       on X1, X2 held at vcm, double injection at vcm1, both ranges at ratio 0.5.
+     - gm_core (core_cmfb_pm)
+

@@ -73,8 +73,9 @@ def statuses(name="iguana_biquad"):
 
 def table(run, name="iguana_biquad"):
     spec, found, status = rows(name), values(name), statuses(name)
-    lines = [f"Run: `signoff run signoff/{name}.toml` on commit {run}, with {NETLISTS[name]}. "
-             "A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.", "",
+    reading = (" A mismatch row shows its worst sample, and the offset row its mean minus and plus "
+               "3 sigma." if name == "iguana_biquad" else "")
+    lines = [f"Run: `signoff run signoff/{name}.toml` on commit {run}, with {NETLISTS[name]}.{reading}", "",
              "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | status |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in spec.items():

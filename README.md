@@ -25,44 +25,44 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit 7c44a31, schematic netlists. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 86de3ef, with gm_cell and gm_cmfb from their extracted layouts (Magic's capacitance with the n-well junctions added by layout/extraction.py), every other block from its schematic; the status column is the one signoff prints, which names the schematic because five blocks of every bench stay schematic. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 14.87 | 11.49 | 13.09 | 17.74 | met on the schematic |
-| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 151.6 | 117.2 | 137.6 | 181.3 | met on the schematic |
-| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 48.05 | 37.84 | 43.78 | 55.46 | met on the schematic |
-| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 576.6 | 448.8 | 558.3 | 659.5 | met on the schematic |
-| q50_low | q.q50_min | <= 1.5 |  | 0.8304 | 0.9418 | 0.8996 | 0.7465 | met on the schematic |
-| q50_high | q.q50_max | >= 3 |  | 5.551 | 4.816 | 5.578 | 5.932 | met on the schematic |
-| q200_low | q.q200_min | <= 1.5 |  | 0.9535 | 1.064 | 0.9741 | 0.9138 | met on the schematic |
-| q200_high | q.q200_max | >= 3 |  | 4.216 | 4.509 | 4.073 | 4.619 | met on the schematic |
-| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -71.97 | -74.01 | -70.49 | -71.17 | met on the schematic |
-| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -77.19 | -78.14 | -74.16 | -80.74 | met on the schematic |
-| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -69.79 | -70.65 | -67.33 | -69.88 | met on the schematic |
-| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -62.49 | -69.9 | -64.17 | -59.92 | met on the schematic |
-| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.309 | 1.362 | 1.222 | 1.293 | met on the schematic |
-| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.093 | 1.233 | 1.168 | 1.093 | met on the schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 74.05 | 68.02 | 80.5 | 79.17 | met on the schematic |
-| power | power.p_mw | <= 22 | mW | 20.29 |  |  |  | met on the schematic |
-| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.72 |  |  |  | met on the schematic |
-| bandpass | bandpass.sel_db | >= 9 | dB | 13.23 | 13.29 | 13.1 | 13.15 | met on the schematic |
-| bandpass_mc | bandpass.sel_db | >= 9 | dB | 1.31 |  |  |  | missed on the schematic |
-| startup | startup.settle_us | <= 2 | us | 0.8584 | 0.8893 | 1.06 | 0.8432 | met on the schematic |
+| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 14.63 | 11.3 | 12.88 | 17.46 | met on the schematic |
+| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 149.3 | 115.4 | 135.5 | 178.5 | met on the schematic |
+| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 45.7 | 35.96 | 41.6 | 52.84 | met on the schematic |
+| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 534.4 | 418.3 | 515.1 | 612.6 | met on the schematic |
+| q50_low | q.q50_min | <= 1.5 |  | 0.8304 | 0.9375 | 0.8984 | 0.7474 | met on the schematic |
+| q50_high | q.q50_max | >= 3 |  | 5.279 | 4.573 | 5.295 | 5.625 | met on the schematic |
+| q200_low | q.q200_min | <= 1.5 |  | 0.9572 | 1.053 | 0.9759 | 0.9192 | met on the schematic |
+| q200_high | q.q200_max | >= 3 |  | 3.869 | 4.019 | 3.746 | 4.2 | met on the schematic |
+| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -71.69 | -73.62 | -70.31 | -71.11 | met on the schematic |
+| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -75.62 | -77.13 | -73.08 | -78 | met on the schematic |
+| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -70.28 | -70.56 | -67.57 | -70.95 | met on the schematic |
+| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -64.49 | -71.41 | -66.15 | -61.69 | met on the schematic |
+| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.301 | 1.359 | 1.225 | 1.29 | met on the schematic |
+| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.073 | 1.223 | 1.155 | 1.094 | met on the schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.56 | 74.09 | 83.5 | 70.45 | met on the schematic |
+| power | power.p_mw | <= 22 | mW | 20.3 |  |  |  | met on the schematic |
+| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.76 |  |  |  | met on the schematic |
+| bandpass | bandpass.sel_db | >= 9 | dB | 13.48 | 13.54 | 13.47 | 13.39 | met on the schematic |
+| bandpass_mc | bandpass.sel_db | >= 9 | dB | 1.214 |  |  |  | missed on the schematic |
+| startup | startup.settle_us | <= 2 | us | 1.018 | 1.01 | 1.012 | 1.01 | met on the schematic |
 | model_f0 | model.f0_err_pct | <= 5 | % |  |  |  |  | not measured |
-| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1298 | 0.2062 | 0.1246 | 0.1196 | met on the schematic (stretch) |
-| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 169.5 | 156.9 | 161.5 | 175.3 | missed on the schematic (stretch) |
-| offset | offset.vos_mv | reported | mV | -23 to 28.12 |  |  |  | measured on the schematic (stretch) |
-| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.07183 | 0.1173 | 0.06687 | 0.08678 | met on the schematic |
-| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 1.993 | 1.994 | 1.992 | 2.007 | met on the schematic |
-| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.7462 | 0.7767 | 0.7307 | 0.7591 | met on the schematic |
-| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.338 | 0.262 | 0.083 | 0.268 | met on the schematic |
-| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 1.959 | 1.976 | 2.001 | 2.044 | met on the schematic |
-| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.958 |  |  |  | met on the schematic |
-| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.969 | 1.97 | 1.974 | 1.973 | met on the schematic (stretch) |
-| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.137 | 0.137 | 0.361 | 0.12 | met on the schematic (stretch) |
-| startup_range_open | startup.settle_open_us | <= 2 | us | 4.4e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
-| startup_range_close | startup.settle_close_us | <= 2 | us | 2.4e-05 | 5e-05 | 5e-05 | 1.2e-05 | met on the schematic |
+| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1323 | 0.2107 | 0.1249 | 0.1212 | met on the schematic (stretch) |
+| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 160.1 | 147.9 | 152.1 | 166 | missed on the schematic (stretch) |
+| offset | offset.vos_mv | reported | mV | -30.05 to 31 |  |  |  | measured on the schematic (stretch) |
+| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.07633 | 0.1217 | 0.07133 | 0.09176 | met on the schematic |
+| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 2.041 | 2.04 | 1.992 | 2.05 | met on the schematic |
+| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.7536 | 0.7846 | 0.7372 | 0.7678 | met on the schematic |
+| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.268 | 0.23 | 0.0787 | 0.194 | met on the schematic |
+| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 2.002 | 2.047 | 1.973 | 1.963 | met on the schematic |
+| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.954 |  |  |  | met on the schematic |
+| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.965 | 1.964 | 1.97 | 1.97 | met on the schematic (stretch) |
+| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.117 | 0.0608 | 0.312 | 0.0895 | met on the schematic (stretch) |
+| startup_range_open | startup.settle_open_us | <= 2 | us | 9e-06 | 1.1e-05 | 1.1e-05 | 8e-06 | met on the schematic |
+| startup_range_close | startup.settle_close_us | <= 2 | us | 3e-06 | 9e-06 | 7e-06 | 7e-06 | met on the schematic |
 | swing_reruns | swing.reruns | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_f0 | f0.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_q | q.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
@@ -72,47 +72,66 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 7c44a31, schematic netli
 | retries_tuning | tuning.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_noise | noise.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_tran | bandpass_tran.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
-| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 5.466 | 5.504 | 5.331 | 5.313 | met on the schematic |
-| offset_loop_pm | offset_loop.pm_deg | >= 55 | deg | 83.36 | 83.81 | 85.97 | 80.74 | met on the schematic |
-| offset_loop_crossover | offset_loop.f0_over_ugf | >= 10 |  | 24.94 | 24.65 | 34.63 | 20.94 | met on the schematic |
+| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 7.244 | 7.518 | 7.248 | 7.074 | met on the schematic |
+| offset_loop_pm | offset_loop.pm_deg | >= 55 | deg | 83.23 | 83.68 | 85.89 | 80.58 | met on the schematic |
+| offset_loop_crossover | offset_loop.f0_over_ugf | >= 10 |  | 24.51 | 24.21 | 34.06 | 20.59 | met on the schematic |
 | retries_offset_loop | offset_loop.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 0.9646 |  |  |  | met on the schematic |
+| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 0.9512 |  |  |  | met on the schematic |
 | offset_powerup_mc | offset.powerup_settled | >= 1 |  | 0 |  |  |  | missed on the schematic |
-| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 17.22 |  |  |  | measured on the schematic (stretch) |
+| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 106.3 |  |  |  | measured on the schematic (stretch) |
 | retries_offset | offset.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
-| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 2.052 | 2.052 | 2.063 | 2.064 | met on the schematic |
-| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | -8.674 |  |  |  | missed on the schematic |
-| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.7462 | 0.7767 | 0.7307 | 0.7591 | met on the schematic |
+| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 1.954 | 2.04 | 2.051 | 2.05 | met on the schematic |
+| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | -12.57 |  |  |  | missed on the schematic |
+| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.7536 | 0.7846 | 0.7372 | 0.7678 | met on the schematic |
 | q2_control_mc | bandpass.u_q2_abs | <= 0.8 |  | 1 |  |  |  | missed on the schematic |
 | retries_bandpass | bandpass.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_mc | bandpass.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
 | retries_fpole | fpole.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-Every figure above comes from the schematic (transistors of the kit, estimated wire and well
-loads), in the run named above the table. No block is drawn yet, so nothing here is from an
-extracted layout. The run was `bash .ci/run` on a clean clone of that commit with an empty HOME
-and CI=true: 274 tests passed, `signoff run` ended SIGNOFF OPEN (lock passed, 47 of 52 spec
-items met, both planted CMFB faults caught), and the run printed 835 s of wall time on 8 cores.
-By the times of its files, its slowest bench run took 369 s (bandpass_tran, tt) against a
-30-minute limit, and the swing bench 222 to 241 s a corner against its 10 minutes. The five open spec items are model_f0 (no model yet),
-bandpass_mc, bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch at ratio 0.1) and
-offset_powerup_mc; they and the parts not built yet are listed in `signoff/pending` with their
-reasons. The status column of this table was written by doc/results.py after a fix to it made
-after the run (rows that share an 'about' text had taken the last one's status); the figures are
-the run's own.
+Every bench of the table above simulates gm_cell and gm_cmfb from their extracted layouts and the
+other five blocks from their schematics; signoff's status column names the schematic for that
+reason. The run was `bash .ci/run` on a clean clone of commit 86de3ef with an empty HOME and
+CI=true. 314 tests passed, `signoff run signoff/gm_core.toml` ended SIGNOFF PASS (DRC, LVS,
+extraction, core_cmfb_pm and the layout fault), and `signoff run signoff/iguana_biquad.toml` ended
+SIGNOFF OPEN: 47 of 52 spec items met and both planted CMFB faults caught on the drawn, faulty
+gm_cmfb. The run printed 1862 s of wall time on 8 cores, 62 s over the 30 minutes we aim at. By
+the times of its files, its slowest bench runs were offset sample 10 (717 s) and bandpass_tran
+(675 s) against their 30-minute limits, and swing took 425 to 450 s a corner, for which its limit
+is now 15 minutes. The five open spec items are model_f0 (no model yet), bandpass_mc,
+bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch) and offset_powerup_mc. They and
+the parts not built yet are listed in `signoff/pending` with their reasons.
+
+Against the schematic run of commit 7c44a31, the drawn core moved the top of the high range at
+ss_hot from 448.8 to 418.3 MHz (limit 400 MHz), the largest Q control for Q = 2 from 0.777 to
+0.785 (limit 0.8), the F pole over the response peak from 5.3 to 5.5 up to 7.1 to 7.5, and the
+start-up settle from 0.84 to 1.06 us to 1.01 to 1.02 us.
+
+### Drawn core
+
+<!-- core results begin -->
+<!-- written by doc/results.py from the run's spec/values.csv -->
+Run: `signoff run signoff/gm_core.toml` on commit 86de3ef, with gm_cell and gm_cmfb from their extracted layouts, the blocks around them in the bench from their schematics.
+
+| row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|---|
+| core_cmfb_pm | core_cmfb.pm_deg | >= 55 | deg | 73.78 | 75.73 | 81.88 | 65.58 | met |
+<!-- core results end -->
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, and its configuration
-is `signoff/iguana_biquad.toml` (kind models), which includes the locked limits
-`signoff/iguana_biquad.limits.toml`. The last line of `signoff run` is the verdict. Only
+The project needs `signoff`, the sign-off command installed on the machine. Its configurations
+are `signoff/iguana_biquad.toml` (kind models, the whole biquad), which includes the locked limits
+`signoff/iguana_biquad.limits.toml`, and `signoff/gm_core.toml` (kind analog, the drawn gm_cell and
+gm_cmfb: DRC, LVS, extraction and the core_cmfb_pm row), which includes
+`signoff/gm_core.limits.toml`. The last line of `signoff run` is the verdict. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
 Every target needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` builds a
-virtual environment in `build/venv` with numpy, scipy and pytest, and every other target runs in
+virtual environment in `build/venv` with numpy, scipy, pytest, gdstk, klayout and shapely, and
+every other target runs in
 it, so nothing is installed into the machine's own Python. CI uses the same environment.
 
 | command | what it does |
@@ -120,17 +139,19 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
 | `make setup` | builds `build/venv` (once; the other targets call it) |
 | `make demo` | runs the biquad at the typical corner, searches Q to 2 at mid tuning in both ranges, and prints f0, Q and gain |
 | `make test` | runs the pytest tests of the measurement package (the CI test command) |
-| `make signoff` | `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
+| `make layout` | draws gm_cell and gm_cmfb into `build/gds`, prints the own latch-up and wide-metal measurements, and writes the extracted netlists that both configurations read |
+| `make signoff` | `make layout`, then `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables` from ngspice sweeps |
-| `make plots` | regenerates `doc/plots/response.png` (needs matplotlib) |
+| `make plots` | regenerates `doc/plots/response.png` and the pictures of the drawn cells (needs matplotlib) |
 | `make crossings` | power-up and f0 ends at the crossing corners outside the sign-off, recorded in `doc/crossings.md` |
-| `bash .ci/run` | what CI runs: tests and a whole `signoff run`, with its wall time |
+| `bash .ci/run` | what CI runs: tests, `make layout` and a whole `signoff run` of each configuration, with its wall time |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: bias, gm_cell, gm_cmfb, offset_loop, predist, capbank, buffer and the top iguana_biquad |
+| `layout/` | one gdstk script a drawn cell, the shared kit helpers and own rule measurements, and the own extraction step |
 | `benches/` | plain ngspice decks and Python command benches, one a bench name of the sign-off |
 | `iguana/` | measurement package: raw-file reader, biquad fit, response reading (peak and -3 dB bandwidth where the fit misses), pole reading, tone and HD3 by DFT, worst-case pick, loop gain, device stress, bench harness |
 | `sizing/` | gm/ID and delay table extraction and lookup |
@@ -147,7 +168,13 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
   second time counts in a retries row held to 0.
   Every run also has 1 pS from each node to ground (rshunt) against a singular matrix at the
   internal nodes of the kit's resistor model.
-- The CMFB sense resistors are rhigh over an n-well tied to the sense node, because with the
-  substrate as body the resistor model returns NaN at the slow corners.
+- The CMFB sense resistors are rhigh over an n-well, because with the substrate as body the
+  resistor model returns NaN at the slow corners. The well is tied to ta, the tail of the fast
+  pair, so its junction stays off the sense node (note on the CMFB sense well).
+- Magic's extraction leaves out the n-well junctions and writes every npn13G2 without the
+  schematic's selft=0. `make layout` therefore adds the junctions of the drawn wells (the kit's
+  n-well to substrate diode at each well's bias) and the schematic's selft to Magic's netlist,
+  and both configurations read that netlist. The drawn cells' schematics carry no estimated
+  loads, because ideal capacitors fail LVS; the other blocks keep theirs.
 - `doc/design_review.rst` keeps the findings of the design review with the bench that covers
   each, and `doc/failures/` one short note for each design failure met on the way.
