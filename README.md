@@ -97,8 +97,8 @@ extraction, core_cmfb_pm and the layout fault), and `signoff run signoff/iguana_
 SIGNOFF OPEN: 47 of 52 spec items met and both planted CMFB faults caught on the drawn, faulty
 gm_cmfb. The run printed 1862 s of wall time on 8 cores, 62 s over the 30 minutes we aim at. By
 the times of its files, its slowest bench runs were offset sample 10 (717 s) and bandpass_tran
-(675 s) against their 30-minute limits, and swing took 425 to 450 s a corner, for which its limit
-is now 15 minutes. The five open spec items are model_f0 (no model yet), bandpass_mc,
+(675 s) against their 30-minute limits, and swing took 425 to 450 s a corner (up to 476 s in the
+run of 0854975), for which its limit is now 20 minutes. The five open spec items are model_f0 (no model yet), bandpass_mc,
 bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch) and offset_powerup_mc. They and
 the parts not built yet are listed in `signoff/pending` with their reasons.
 
