@@ -18,7 +18,7 @@ CORNER = (389.8354e-18 * 14.4, 0.51, 0.3029153)  # F a well
 
 # Reverse bias of each well at the tt operating point (V). A net not listed is taken at 0 V,
 # which gives its largest junction.
-BIAS = {"vdd": 3.3, "tp": 2.6, "tn": 2.6, "sense": 1.0}
+BIAS = {"vdd": 3.3, "tp": 2.6, "tn": 2.6}
 
 SUBSTRATE = "vss"
 
@@ -39,6 +39,11 @@ def junction(area_um2, perimeter_um, volts):
         return scale * cj / (1 + volts / vj) ** m
 
     return term(area_um2, AREA) + term(perimeter_um, EDGE) + term(1.0, CORNER)
+
+
+def well_capacitance(well):
+    """Junction (F) of one entry of a wells file at its net's bias."""
+    return junction(well["area_um2"], well["perimeter_um"], BIAS.get(well["net"], 0.0))
 
 
 def read_wells(path):
@@ -67,16 +72,15 @@ def with_junctions(netlist, wells):
     ports = header[0].split()[2:]
     nets = set(ports) | {word for line in lines if line.strip() and line[0] not in "*.+"
                          for word in line.split()[1:] if "=" not in word}
+    if SUBSTRATE not in ports:
+        raise ExtractionError(f"the cell has no {SUBSTRATE} port")
     added = []
     for index, well in enumerate(wells):
         if well["net"] not in nets:
             raise ExtractionError(f"well net {well['net']} is not in the extracted netlist")
-        if SUBSTRATE not in ports:
-            raise ExtractionError(f"the cell has no {SUBSTRATE} port")
         volts = BIAS.get(well["net"], 0.0)
-        farads = junction(well["area_um2"], well["perimeter_um"], volts)
         added.append(f"* n-well {well['area_um2']:.1f} um2, {well['perimeter_um']:.1f} um, {volts} V")
-        added.append(f"Cwell{index} {well['net']} {SUBSTRATE} {farads:.4g}")
+        added.append(f"Cwell{index} {well['net']} {SUBSTRATE} {well_capacitance(well):.4g}")
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
@@ -84,16 +88,14 @@ def with_junctions(netlist, wells):
 # Magic writes every npn13G2 without the instance's selft, and the model's default is selft=1.
 def self_heating(netlist, schematic):
     """The extracted netlist with the schematic's one selft setting on every npn13G2."""
-    settings = {match.group(1) for line in schematic.splitlines()
-                if re.search(r"\bnpn13g2\b", line, re.I)
-                for match in [re.search(r"\bselft\s*=\s*(\S+)", line, re.I)] if match}
     npn = [line for line in schematic.splitlines()
            if re.search(r"\bnpn13g2\b", line, re.I) and not line.lstrip().startswith("*")]
     if not npn:
         return netlist
-    if len(settings) != 1 or len(npn) != sum(bool(re.search(r"\bselft\b", line, re.I)) for line in npn):
+    settings = [re.search(r"\bselft\s*=\s*(\S+)", line, re.I) for line in npn]
+    if not all(settings) or len({match.group(1) for match in settings}) != 1:
         raise ExtractionError("the schematic's npn13G2 do not share one selft setting")
-    (setting,) = settings
+    setting = settings[0].group(1)
     lines = []
     for line in netlist.splitlines():
         if re.search(r"\bnpn13g2\b", line, re.I) and not re.search(r"\bselft\b", line, re.I):
@@ -116,8 +118,7 @@ def main(cells):
         (OWN / f"{cell}.spice").write_text(
             text.replace("extracted by Magic", "extracted by Magic, with the n-well junctions "
                          "and the schematic's selft added by layout/extraction.py", 1))
-        total = sum(junction(w["area_um2"], w["perimeter_um"], BIAS.get(w["net"], 0.0))
-                    for w in wells)
+        total = sum(well_capacitance(well) for well in wells)
         print(f"{cell}: {len(wells)} wells, {total * 1e15:.1f} fF of junction added")
 
 

@@ -1,10 +1,7 @@
-import json
 import sys
 from pathlib import Path
 
 import gdstk
-from shapely.geometry import Point, Polygon
-from shapely.ops import unary_union
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
@@ -490,23 +487,6 @@ def net_spacing(shapes):
     return misses
 
 
-def well_entries(cell, probes):
-    """Area and perimeter of every n-well, named by the net whose probe point lies in it."""
-    flat = cell.copy(cell.name + "_wells").flatten()
-    polygons = [Polygon(p.points) for p in flat.get_polygons(layer=NWELL[0], datatype=NWELL[1])]
-    wells = unary_union(polygons)
-    entries = []
-    for part in getattr(wells, "geoms", [wells]):
-        if part.is_empty:
-            continue
-        nets = {net for net, points in probes.items() if any(part.covers(Point(p)) for p in points)}
-        if len(nets) != 1:
-            raise ValueError(f"n-well at {part.bounds} is on {sorted(nets) or 'no net'}")
-        entries.append({"net": nets.pop(), "area_um2": round(part.area, 3),
-                        "perimeter_um": round(part.length, 3), "shape": part})
-    return entries
-
-
 def well_space(entries):
     """Least space between two n-wells on different nets."""
     gaps = [a["shape"].distance(b["shape"]) for i, a in enumerate(entries) for b in entries[i + 1:]
@@ -524,9 +504,8 @@ def main():
     ports()
     path = kit.write(TOP)
     probes = {"vdd": [(12.0, 12.0), (12.0, -12.0)], "tp": [(QX + 1.95, 12.0)], "tn": [(QX + 1.95, -12.0)]}
-    entries = well_entries(TOP, probes)
-    wells = [{key: value for key, value in entry.items() if key != "shape"} for entry in entries]
-    (kit.GDS / "gm_cell.wells.json").write_text(json.dumps(wells, indent=1) + "\n")
+    entries = kit.wells(TOP, probes)
+    kit.write_wells("gm_cell", entries)
     (x0, y0), (x1, y1) = TOP.bounding_box()
     print(f"gm_cell: {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(entries)} n-wells")
     space = well_space(entries)

@@ -1,10 +1,7 @@
-import json
 import sys
 from pathlib import Path
 
 import gdstk
-from shapely.geometry import Polygon
-from shapely.ops import unary_union
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
@@ -207,21 +204,11 @@ def top_plate_via(top, x, y):
 
 # WELLS
 def wells(top, taps):
-    """Area and perimeter of each merged n-well, named by the tap that lies in it."""
-    shapes = [Polygon(p.points) for p in top.get_polygons(layer=NWELL[0], datatype=NWELL[1])]
-    merged = unary_union(shapes)
-    result = []
-    for part in getattr(merged, "geoms", [merged]):
-        nets = {net for net, (x, y) in taps.items() if part.buffer(1e-6).contains(Polygon(
-            [(x - 0.01, y - 0.01), (x + 0.01, y - 0.01), (x + 0.01, y + 0.01), (x - 0.01, y + 0.01)]))}
-        if len(nets) != 1:
-            raise SystemExit(f"an n-well at {part.bounds} holds taps of {sorted(nets) or 'no net'}")
-        result.append({"net": nets.pop(), "area_um2": round(part.area, 3),
-                       "perimeter_um": round(part.length, 3)})
-    missing = set(taps) - {well["net"] for well in result}
-    if missing:
-        raise SystemExit(f"no n-well holds the tap of {sorted(missing)}")
-    return result
+    """The drawn wells, named by the tap point of each net."""
+    try:
+        return kit.wells(top, {net: [point] for net, point in taps.items()})
+    except ValueError as error:
+        raise SystemExit(str(error)) from error
 
 
 def main():
@@ -392,7 +379,7 @@ def main():
 
     taps = {"ta": well_tap, "vdd": (RIGHT, vdd_y)}
     found = wells(top, taps)
-    (kit.GDS / "gm_cmfb.wells.json").write_text(json.dumps(found, indent=1) + "\n")
+    kit.write_wells("gm_cmfb", found)
     for well in found:
         print(f"gm_cmfb: n-well on {well['net']}: {well['area_um2']} um2, {well['perimeter_um']} um")
     x0, y0 = top.bounding_box()[0]

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import sys
@@ -143,6 +144,30 @@ def write(cell, path=None):
     library.add(cell, *cell.dependencies(True))
     library.write_gds(str(path))
     return path
+
+
+# N-WELLS
+def wells(cell, probes):
+    """Area, perimeter and shape of every merged n-well, named by the net whose probe point lies
+    in it. probes is {net: [(x, y), ...]}; a well on no net or on two, and a net whose probes lie
+    in no well, are errors."""
+    entries = []
+    for part in _parts(_shapes(cell, NWELL)):
+        nets = {net for net, points in probes.items() if any(part.covers(Point(p)) for p in points)}
+        if len(nets) != 1:
+            raise ValueError(f"n-well at {part.bounds} is on {sorted(nets) or 'no net'}")
+        entries.append({"net": nets.pop(), "area_um2": round(part.area, 3),
+                        "perimeter_um": round(part.length, 3), "shape": part})
+    missing = set(probes) - {entry["net"] for entry in entries}
+    if missing:
+        raise ValueError(f"no n-well holds the probe of {sorted(missing)}")
+    return entries
+
+
+def write_wells(name, entries):
+    """build/gds/NAME.wells.json, which the own extraction reads."""
+    records = [{key: value for key, value in entry.items() if key != "shape"} for entry in entries]
+    (GDS / f"{name}.wells.json").write_text(json.dumps(records, indent=1) + "\n")
 
 
 # OWN RULE MEASUREMENTS

@@ -26,7 +26,7 @@ def wells_cell(*boxes):
 
 def test_wells_have_area_perimeter_and_net(layout):
     cell = wells_cell((0, 0, 10, 4), (20, 0, 22, 3))
-    entries = layout.well_entries(cell, {"vdd": [(1, 1)], "tp": [(21, 1)]})
+    entries = layout.kit.wells(cell, {"vdd": [(1, 1)], "tp": [(21, 1)]})
     by_net = {entry["net"]: entry for entry in entries}
     assert by_net["vdd"]["area_um2"] == pytest.approx(40.0)
     assert by_net["vdd"]["perimeter_um"] == pytest.approx(28.0)
@@ -37,7 +37,7 @@ def test_wells_have_area_perimeter_and_net(layout):
 def test_overlapping_wells_count_once(layout):
     # a device's own well inside a drawn one adds nothing
     cell = wells_cell((0, 0, 10, 4), (2, 1, 4, 3), (9, 0, 12, 4))
-    entries = layout.well_entries(cell, {"vdd": [(1, 1)]})
+    entries = layout.kit.wells(cell, {"vdd": [(1, 1)]})
     assert len(entries) == 1
     assert entries[0]["area_um2"] == pytest.approx(48.0)
     assert entries[0]["perimeter_um"] == pytest.approx(32.0)
@@ -45,22 +45,22 @@ def test_overlapping_wells_count_once(layout):
 
 def test_well_space_between_nets_only(layout):
     cell = wells_cell((0, 0, 10, 4), (11, 0, 12, 4), (13.5, 0, 15, 4))
-    entries = layout.well_entries(cell, {"vdd": [(1, 1), (11.5, 1)], "tp": [(14, 1)]})
+    entries = layout.kit.wells(cell, {"vdd": [(1, 1), (11.5, 1)], "tp": [(14, 1)]})
     assert layout.well_space(entries) == pytest.approx(1.5)
-    entries = layout.well_entries(cell, {"vdd": [(1, 1), (14, 1)], "tp": [(11.5, 1)]})
+    entries = layout.kit.wells(cell, {"vdd": [(1, 1), (14, 1)], "tp": [(11.5, 1)]})
     assert layout.well_space(entries) == pytest.approx(1.0)
 
 
 def test_well_without_a_net_fails(layout):
     cell = wells_cell((0, 0, 10, 4), (20, 0, 22, 3))
     with pytest.raises(ValueError):
-        layout.well_entries(cell, {"vdd": [(1, 1)]})
+        layout.kit.wells(cell, {"vdd": [(1, 1)]})
 
 
 def test_merged_wells_of_two_nets_fail(layout):
     cell = wells_cell((0, 0, 10, 4), (10, 0, 12, 4))
     with pytest.raises(ValueError):
-        layout.well_entries(cell, {"vdd": [(1, 1)], "tp": [(11, 1)]})
+        layout.kit.wells(cell, {"vdd": [(1, 1)], "tp": [(11, 1)]})
 
 
 def test_spacing_flags_only_different_nets(layout):
