@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test demo tables signoff layout plots crossings clean
+.PHONY: setup test demo tables signoff layout model plots crossings records clean
 
 setup: $(VENV)/.done
 
@@ -22,7 +22,7 @@ demo: setup
 tables: setup
 	$(PYTHON) sizing/extract.py
 
-signoff: setup layout
+signoff: setup layout model
 	signoff run signoff/iguana_biquad.toml
 
 # LAYOUT
@@ -36,6 +36,16 @@ layout: setup
 	$(PYTHON) layout/gm_cmfb.py
 	signoff extract -D extracted= signoff/gm_core.toml gm_cell gm_cmfb
 	$(PYTHON) layout/extraction.py gm_cell gm_cmfb
+
+# MODEL
+# build/model/*.osdi, one a Verilog-A block, which the model bench loads with pre_osdi
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

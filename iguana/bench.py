@@ -188,10 +188,10 @@ def pins(setting, ramp=None, ramp_currents=False):
     return "\n".join(lines)
 
 
-def dut(source="inp_s inn_s", outputs="outp outn"):
+def dut(source="inp_s inn_s", outputs="outp outn", subckt="iguana_biquad"):
     """The biquad with its 100 ohm differential source and 200 fF output loads."""
     return "\n".join([
-        f"Xdut inp inn {outputs} vcm ibias itp itn iqp iqn range vdd 0 iguana_biquad",
+        f"Xdut inp inn {outputs} vcm ibias itp itn iqp iqn range vdd 0 {subckt}",
         "Rsp inp %s 50" % source.split()[0],
         "Rsn inn %s 50" % source.split()[1],
         f"Cop {outputs.split()[0]} 0 200f",
