@@ -1,17 +1,67 @@
 iguana-biquad datasheet
 =======================
 
-iguana-biquad is a fully differential gm-C bandpass biquad on IHP SG13G2. Its centre frequency
-tunes from 25 to 400 MHz in two capacitor ranges by the ratio of two tuning currents, and its Q
-by the ratio of two more. The transconductors (gm_cell) and their CMFB amplifiers (gm_cmfb) are
-drawn, and the corner results simulate them from their extracted layouts, with every other block
-from its schematic (kit transistors and estimated wire loads). The corner results are the tables
-of the README, written from the last whole sign-off run; this sheet gives the conditions and
-controls behind them.
+iguana-biquad is a fully differential gm-C bandpass biquad on IHP SG13G2 for the receive
+equalizer of a copper-link transceiver. Its centre frequency f0 tunes from 25 to 400 MHz in two
+capacitor ranges by the ratio of two tuning currents, and its Q is set by the ratio of two more.
+Five identical transconductors (gm_cell) steer the signal current of their sg13_lv input devices
+through npn13G2 quads, and a Gilbert predistortion pair makes each Gm linear in the tuning ratio.
+The transconductors and their CMFB amplifiers (gm_cmfb) are drawn. The bias, predistortion,
+offset loops, capacitor banks and output buffer are schematics with estimated wire loads.
 
-.. image:: plots/response.png
+Block diagram
+-------------
 
-Responses at the typical corner with Q searched to 2 (``make plots`` on commit 7c44a31, schematic).
+::
+
+    inp/inn ->[Gmi]---> X2 <---[Gm21]<--- X1 <---[Gm12]<--- X2
+                        X2 ---[Gm22a, Gm22b: +-Gm]---> X2        (damping, sets Q)
+                        X2 ---[buffer]---> outp/outn
+    X1 ->[CMFB X1]-> fold sources of Gm12
+    X2 ->[CMFB X2]-> fold sources of Gmi, Gm21, Gm22a, Gm22b
+    X1 ->[offset loop 1]-> fixed fold sources of Gmi, Gm21, Gm22a, Gm22b   (slow, differential)
+    X2 ->[offset loop 2]-> fixed fold sources of Gm12
+    itp/itn ->[predist f0]-> vc of Gmi, Gm12, Gm21 (and the common and tracking currents of the Q pair)
+    iqp/iqn ->[predist Q]->  vc of Gm22a, Gm22b
+    ibias ->[bias]-> every block          range ->[capbank X1], [capbank X2]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - in
+     - signal input
+   * - outp, outn
+     - out
+     - bandpass output, from hv PMOS source followers
+   * - vcm
+     - out
+     - input common-mode reference (vref_x), a diode-connected sg13_lv NMOS in the bias block,
+       not buffered
+   * - ibias
+     - in
+     - 50 uA drawn from the pin
+   * - itp, itn
+     - in
+     - f0 tuning, I1 = 50 uA (1 + x) and I2 = 50 uA (1 - x) drawn from the pins
+   * - iqp, iqn
+     - in
+     - Q control, 50 uA (1 + u) and 50 uA (1 - u) drawn from the pins
+   * - range
+     - in
+     - 0 V selects the high range, VDD the low range
+   * - vdd, vss
+     - supply
+     - 3.3 V and ground
+
+Every current pin is the drain of a diode-connected hv PMOS to vdd, so the external source sinks
+the current and the supply delivers it.
 
 Operating conditions
 --------------------
@@ -33,58 +83,64 @@ Operating conditions
      - tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V, -20 C), ff_cold (3.63 V, -20 C),
        with the kit's worst or best resistor, capacitor and HBT sections
 
-Pins
-----
+f0 tuning
+---------
 
-.. list-table::
-   :header-rows: 1
+The f0 predistortion pair turns the tuning currents into the control voltage of the quads,
 
-   * - pin
-     - direction
-     - function
-   * - inp, inn
-     - in
-     - signal
-   * - outp, outn
-     - out
-     - bandpass output from hv PMOS source followers, common mode about 2.0 to 2.3 V
-   * - vcm
-     - out
-     - input common-mode reference (vref_x), high impedance
-   * - ibias
-     - in
-     - 50 uA sunk from the pin
-   * - itp, itn
-     - in
-     - f0 tuning: I1 = 50 uA (1 + x) and I2 = 50 uA (1 - x) sunk from the pins
-   * - iqp, iqn
-     - in
-     - Q control: 50 uA (1 + u) and 50 uA (1 - u) sunk from the pins
-   * - range
-     - in
-     - 0 V selects the high range, VDD the low range
-   * - vdd, vss
-     - supply
-     - 3.3 V and ground
+    vc1 - vc2 = VT ln(I1 / I2),
 
-Controls
---------
+and each quad steers its input current as
 
-- The tuning ends are x = 0.1 and x = 0.9. Gm of the f0 cells is linear in x, and f0 follows it
-  up to the lift that the node conductances give at x = 0.1.
-- u = -1 gives the highest Q and u = +1 the lowest. The Q pins move the Q predistortion by a tenth
-  of their current, around a common part and a tracking part of 0.13 (I1 - I2) from the tuning
-  pins, and a cross-coupled npn pair makes the control act about x times as hard at the top of
-  the tuning. Q = 2 is reached with u between about -0.8 and +0.6 at every tuning end of both
-  ranges (f0 bench, schematic, signoff sim runs at the four corners).
-- A missing iqp or iqn lands on the damped side (qends bench).
-- The pins may come up in any order. The supply-ramp runs of the swing bench cover every current
-  present from the start, the tuning currents arriving 2 us late, and ibias arriving 2 us late.
-  While the tuning currents are missing the offset loops are switched off and X1 and X2 rest
-  balanced.
+    Gm = Gm_max tanh((vc1 - vc2) / 2VT).
 
-Capacitors
-----------
+With x = (I1 - I2) / (I1 + I2) the two combine to Gm = Gm_max x, so Gm of Gmi, Gm12 and Gm21 is
+linear in x and free of VT, while input swing, DC gain and output common mode stay put. The six
+quad bases on each predistortion diode cost about 2 % of x at 0.9. This is not compensated and
+is counted in the f0 margins.
+
+With C1 and C2 the differential capacitances of X1 and X2 and G1 and G2 their differential
+conductances (G2 contains the net damping of Gm22a and Gm22b), the biquad has
+
+    w0^2 = (Gm12 Gm21 + G1 G2) / (C1 C2).
+
+At the top of the tuning Gm12 Gm21 dominates and f0 follows x. Towards x = 0.1 the product of the
+node conductances is no longer small against Gm^2, so f0 lifts above the straight line through the
+origin. The tuning ends used by the f0 rows are x = 0.1 and x = 0.9.
+
+.. image:: records/f0_tuning.png
+
+f0 against x at Q = 2 in both ranges at every corner, from the behavioural model (``make
+records``). The title of the plot names the commit of the run that made it.
+
+Q control
+---------
+
+The Q control is u = (Iqp - Iqn) / (Iqp + Iqn). u = -1 gives the highest Q and u = +1 the lowest.
+
+- Shunt diodes beside the Q pins take 90 % of their current, so the Q pins move the Q
+  predistortion by a tenth of their range.
+- The f0 pins feed the two Q diodes a common 1.19 (I1 + I2) and a difference of 0.13 (I1 - I2),
+  so the least damping of the Q cells follows x.
+- A cross-coupled npn pair on the Q diodes, with a tail of 0.48 (I1 - I2), gives the Q control a
+  gain of 1.07 at x = 0.1 and about 2.5 at x = 0.9. The control then grows with x like the Gm it
+  has to damp, and one control range covers both tuning ends.
+- A missing iqp or iqn lands on the damped side. The qends bench checks both ends of the control
+  and each open Q pin at both tuning ends of each range.
+
+The rows q2_control and q2_control_bandpass give the largest control needed for Q = 2, and the
+rows q50_low to q200_high give the Q range at 50 and 200 MHz.
+
+.. image:: records/q_map.png
+
+Q against the Q control at several x at the typical corner, from the behavioural model (``make
+records``). The title of the plot names the commit of the run that made it.
+
+Capacitor ranges
+----------------
+
+Each of X1 and X2 has a fixed cap_cmim with a series lead resistor (C_fix) and a switched
+cap_cmim (C_sw). The range pin at VDD closes the switches and selects the low range.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +159,112 @@ Capacitors
      - rppd 1 um x 10 um
 
 X2 carries the buffer and three more cell outputs than X1, so its fixed capacitor is smaller.
+The lead resistor cancels part of the phase lag of the fold-node pole (F pole). Each open bottom
+plate of C_sw is clamped within about 0.6 V of ground by two anti-parallel diode-connected hv NMOS,
+and the switch gate edge is slowed, to limit the kick on X when the range changes. The rows
+startup_range_open and startup_range_close cover both edges.
+
+Power-up
+--------
+
+The supply-ramp runs of the swing bench cover six orders:
+
+- every current present from the start, in the high and in the low range
+- the tuning currents arriving 2 us after the ramp, with a 10 ns and a 1 us edge
+- ibias arriving 2 us after the ramp, with a 10 ns and a 1 us edge
+
+While the tuning currents are missing, the offset loops are switched off and a hold current keeps
+the predistortion outputs equal, so X1 and X2 rest balanced. Orders with late Q currents or a late
+range pin are not simulated.
+
+Results
+-------
+
+Every bench simulates the drawn gm_cell and gm_cmfb from their extracted layouts (Magic's
+capacitance with the n-well junctions and the schematic's selft that ``make layout`` adds) and the
+other blocks from their schematics, at the four corners of the operating conditions. The tables
+are written by doc/results.py from the values of the last whole sign-off run. The README carries
+the same run with the status that signoff gives each row.
+
+- A corner holds the worst value at that corner. A mismatch row holds its worst sample, and a
+  statistic row its range (mean minus and plus 3 sigma).
+- The margin is the least over the corners, in percent of the limit, positive when the limit is
+  met and negative when it is missed. Against a limit of 0 it is given in the row's unit. A
+  reported row has none.
+- The source is "extracted core" for a bench that holds the drawn core, "model against extracted
+  core" for the row model_f0, which compares the behavioural model with those transistors, and
+  "schematic" for a bench with no drawn cell.
+- Stretch rows gate nothing.
+
+.. results begin
+
+The table is written here by doc/results.py from the last whole run.
+
+.. results end
+
+.. image:: plots/response.png
+
+Responses at the typical corner with Q searched to 2 (``make plots`` on commit 7c44a31, schematic).
+
+Linearity
+~~~~~~~~~
+
+HD3 is read with a tone at f0 that gives 200 mVpp differential at the output, with Q near 2, at
+x = 0.1 and 0.9 in both ranges (rows hd3_low_r01 to hd3_high_r09).
+
+.. image:: records/hd3_level.png
+
+HD3 against output level at f0 with Q = 2 at the typical corner, from the behavioural model
+(``make records``). The title of the plot names the commit of the run that made it.
+
+Mismatch
+~~~~~~~~
+
+Mismatch rows run with fixed seeds at the typical corner. A sample misses when any of its values
+misses the limit.
+
+.. mismatch results begin
+
+The table is written here by doc/results.py from the last whole run.
+
+.. mismatch results end
+
+Drawn core
+~~~~~~~~~~
+
+The gm_core configuration closes one gm_cell with its gm_cmfb, both from their extracted layouts,
+and checks the phase margin of that common-mode loop at every corner.
+
+.. core results begin
+
+The table is written here by doc/results.py from the last whole run.
+
+.. core results end
+
+Power
+-----
+
+Total power is the average supply current from 3 to 4 us in a transient at the typical corner,
+after a 1 us supply ramp, at x = 0.1 and u = 0 in the low range (row power). Every pin current is
+delivered by the supply through its pin diode, so the row includes the bias, tuning and Q
+currents.
+
+Noise
+-----
+
+Input-referred noise is read with .noise at 200 MHz in the high range, with Q searched to 2 and f0
+within 2 % of 200 MHz (rows noise_at_q2 and noise_f0_target). It is referred to the open-circuit
+differential source, the 100 ohm of the source included. The row noise_in is a stretch row that
+the design does not aim to meet. The quads and the CM mirrors give most of the noise at X2, and
+the partition noise of the quads does not fall with x, so the row would need about four times the
+cell current (Design review, Review of the first cut, R3.11).
+
+Behavioural model
+-----------------
+
+model/ contains a Verilog-A model of each block and a model top wired as the transistor top. Its
+parameters come from block benches at each corner. The row model_f0 compares its f0 with the
+transistors, and ``make model`` builds it with OpenVAF into build/model.
 
 Layout
 ------
@@ -133,16 +295,30 @@ device region lies within 5.9 um of its tie (LU.a and LU.b allow 20 um), as the 
 measure on their own geometry. The extracted netlists carry Magic's wire capacitance and the
 drawn wells' junctions.
 
-Known limits of this cut
-------------------------
+Known limits
+------------
 
-- Two slow offset loops hold X1 and X2 within about 12 mV under mismatch, but at ratio 0.1 the gain
-  mismatch of the quads (the kit draws a 10 % area error for each npn13G2 instance) still scatters
-  Q and selectivity in some samples, so the mismatch selectivity row is not met there.
-- The n-well junction under the offset loops' sense resistors (about 120 fF) is not in the
-  netlist. Those blocks are not drawn.
-- A power-up made straight at ratio 0.1 does not settle in some mismatch samples. Power up at mid
-  tuning, then tune.
-- Input noise is far above the 15 nV/rtHz stretch row, dominated by the quads and the CM-mirror
-  outputs.
-- Only gm_cell and gm_cmfb are drawn. No Verilog-A model exists yet.
+- The kit draws a 10 % area error for each npn13G2 instance, which spreads the gain of each quad
+  by about 50 % at x = 0.1. Under mismatch the Q control then ends before Q = 2 in some samples,
+  and the selectivity is read off its point there, so bandpass_mc, bandpass_at_q2_mc and
+  q2_control_mc stay open. In the run of 86de3ef the selectivity missed at x = 0.1, and at
+  x = 0.5 in the one sample where the Q control ended before Q = 2 at every x (X1 offset under
+  mismatch).
+- A power-up made straight at x = 0.1 ends off the operating point in some mismatch samples,
+  because the offset loops relax while Gm12 and Gm21 steer less than the offset currents
+  (offset_powerup_mc). A power-up at mid tuning, then tuned, holds in every sample.
+- The n-well under the offset loops' sense resistors (on their tail node t) is not drawn, and its
+  junction estimate of 120 fF is not in the schematic, because it stalled the ff_cold power-up
+  (CMFB sense well junction). The gm_cmfb sense well is drawn on ta, and its junction is in the
+  extracted netlist.
+- The output common mode was 2.0 to 2.3 V on the first cut against the planned 1.85 V, which
+  leaves about 0.7 V across the buffer's current source at 2.97 V. It has not been measured again
+  on this netlist.
+- The X2 CMFB had 45 to 57 dB of DC gain on the first cut against the 60 dB aim (Design review,
+  First review, DR6). It has not been measured again on this netlist, and the startup row holds.
+- There is no block bench of gm_cell yet, so the cell's common-mode gain is not measured. The F
+  pole is measured in the whole biquad by the fpole bench.
+- The design does not meet the input noise stretch row (see Noise).
+- The model_f0 row and the planted predistortion fault that must move a model figure are open,
+  because the model bench is not in the sign-off configuration yet.
+- Only gm_cell and gm_cmfb are drawn.

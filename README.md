@@ -89,24 +89,6 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 86de3ef, with gm_cell an
 | retries_fpole | fpole.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-Every bench of the table above simulates gm_cell and gm_cmfb from their extracted layouts and the
-other five blocks from their schematics; signoff's status column names the schematic for that
-reason. The run was `bash .ci/run` on a clean clone of commit 86de3ef with an empty HOME and
-CI=true. 314 tests passed, `signoff run signoff/gm_core.toml` ended SIGNOFF PASS (DRC, LVS,
-extraction, core_cmfb_pm and the layout fault), and `signoff run signoff/iguana_biquad.toml` ended
-SIGNOFF OPEN: 47 of 52 spec items met and both planted CMFB faults caught on the drawn, faulty
-gm_cmfb. The run printed 1862 s of wall time on 8 cores, 62 s over the 30 minutes we aim at. By
-the times of its files, its slowest bench runs were offset sample 10 (717 s) and bandpass_tran
-(675 s) against their 30-minute limits, and swing took 425 to 450 s a corner (up to 476 s in the
-run of 0854975), for which its limit is now 20 minutes. The five open spec items are model_f0 (no model yet), bandpass_mc,
-bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch) and offset_powerup_mc. They and
-the parts not built yet are listed in `signoff/pending` with their reasons.
-
-Against the schematic run of commit 7c44a31, the drawn core moved the top of the high range at
-ss_hot from 448.8 to 418.3 MHz (limit 400 MHz), the largest Q control for Q = 2 from 0.777 to
-0.785 (limit 0.8), the F pole over the response peak from 5.3 to 5.5 up to 7.1 to 7.5, and the
-start-up settle from 0.84 to 1.06 us to 1.01 to 1.02 us.
-
 ### Drawn core
 
 <!-- core results begin -->
@@ -117,6 +99,14 @@ Run: `signoff run signoff/gm_core.toml` on commit 86de3ef, with gm_cell and gm_c
 |---|---|---|---|---|---|---|---|---|
 | core_cmfb_pm | core_cmfb.pm_deg | >= 55 | deg | 73.78 | 75.73 | 81.88 | 65.58 | met |
 <!-- core results end -->
+
+Both tables are written by `doc/results.py` from the spec/values.csv and spec/table.md of the
+last whole run, and no figure in them is typed by hand. Every bench simulates gm_cell and gm_cmfb
+from their extracted layouts and the other five blocks from their schematics, which is why
+signoff's status column names the schematic. Each row that is not met stands in
+`signoff/pending` with its reason. The datasheet carries the same run with the margin and the
+source of each row, and the notes on the run (wall time, open items, changes against the previous
+run) are in Last whole run.
 
 ## Sign-off
 
@@ -130,9 +120,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 ## Use
 
 Every target needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` builds a
-virtual environment in `build/venv` with numpy, scipy, pytest, gdstk, klayout and shapely, and
-every other target runs in
-it, so nothing is installed into the machine's own Python. CI uses the same environment.
+virtual environment in `build/venv` with numpy, scipy, pytest, gdstk, klayout, shapely and
+psutil, and every other target runs in it, so nothing is installed into the machine's own
+Python. CI uses the same environment. `make model` also needs OpenVAF.
 
 | command | what it does |
 |---|---|
@@ -140,8 +130,10 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
 | `make demo` | runs the biquad at the typical corner, searches Q to 2 at mid tuning in both ranges, and prints f0, Q and gain |
 | `make test` | runs the pytest tests of the measurement package (the CI test command) |
 | `make layout` | draws gm_cell and gm_cmfb into `build/gds`, prints the own latch-up and wide-metal measurements, and writes the extracted netlists that both configurations read |
-| `make signoff` | `make layout`, then `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
+| `make signoff` | `make layout` and `make model`, then `signoff run signoff/iguana_biquad.toml`, every bench at every corner |
+| `make model` | compiles `model/*.va` with OpenVAF into `build/model` |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables` from ngspice sweeps |
+| `make records` | model records of f0 against x, the Q map and HD3 against level, committed as small CSV and PNG files under `doc/records` |
 | `make plots` | regenerates `doc/plots/response.png` and the pictures of the drawn cells (needs matplotlib) |
 | `make crossings` | power-up and f0 ends at the crossing corners outside the sign-off, recorded in `doc/crossings.md` |
 | `bash .ci/run` | what CI runs: tests, `make layout` and a whole `signoff run` of each configuration, with its wall time |
@@ -152,11 +144,12 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
 |---|---|
 | `spice/` | one hand-written subcircuit a block: bias, gm_cell, gm_cmfb, offset_loop, predist, capbank, buffer and the top iguana_biquad |
 | `layout/` | one gdstk script a drawn cell, the shared kit helpers and own rule measurements, and the own extraction step |
+| `model/` | Verilog-A model of each block and the model top, wired as the transistor top |
 | `benches/` | plain ngspice decks and Python command benches, one a bench name of the sign-off |
 | `iguana/` | measurement package: raw-file reader, biquad fit, response reading (peak and -3 dB bandwidth where the fit misses), pole reading, tone and HD3 by DFT, worst-case pick, loop gain, device stress, bench harness |
 | `sizing/` | gm/ID and delay table extraction and lookup |
 | `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet (pins, operating conditions, controls), design review table, notes on the design failures met, plots |
+| `doc/` | datasheet, design review, notes on the design failures met and on the last whole run, plots, model records, and `results.py`, which writes the results tables |
 
 ## Design notes
 
@@ -170,11 +163,11 @@ it, so nothing is installed into the machine's own Python. CI uses the same envi
   internal nodes of the kit's resistor model.
 - The CMFB sense resistors are rhigh over an n-well, because with the substrate as body the
   resistor model returns NaN at the slow corners. The well is tied to ta, the tail of the fast
-  pair, so its junction stays off the sense node (note on the CMFB sense well).
+  pair, so its junction stays off the sense node (note CMFB sense well junction).
 - Magic's extraction leaves out the n-well junctions and writes every npn13G2 without the
   schematic's selft=0. `make layout` therefore adds the junctions of the drawn wells (the kit's
   n-well to substrate diode at each well's bias) and the schematic's selft to Magic's netlist,
   and both configurations read that netlist. The drawn cells' schematics carry no estimated
   loads, because ideal capacitors fail LVS; the other blocks keep theirs.
-- `doc/design_review.rst` keeps the findings of the design review with the bench that covers
-  each, and `doc/failures/` one short note for each design failure met on the way.
+- The Design review keeps each finding with the bench that covers it, and `doc/failures/` holds
+  one short note for each design failure met on the way.

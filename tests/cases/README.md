@@ -9,3 +9,5 @@ Every `rc_*.raw` comes from `rc.cir`, `rlc_ac.raw` from `rlc.cir`, `cubic_tran.r
 `loop.cir` is a loop of two ideal transconductors with a double-injection probe at its break. `loop_ac.raw` holds the voltage-injection plot followed by the current-injection plot, in ascii only, and its loop gain follows from the element values by hand.
 
 `core_loop.cir` is the same kind of loop under the net names of the core_cmfb bench, written as that bench writes its raw file: an operating point and the two injection runs, once with each of two loads on the driving side. Its X1 and reference levels are fixed sources.
+
+`results/` holds a small sign-off configuration and the values.csv and table.md of made-up runs for the results tables of `doc/results.py`. `ordered/` lists each row from tt to ff_cold and its samples from the first, `reversed/` holds the same lines in the opposite order, so every worst pick is met in both orders, and `garbled/` has a line with a missing field. `power.cir` is a deck that reaches the drawn cells only through the top's subcircuit.
