@@ -1,4 +1,4 @@
-include = "tests/cases/results/signoff/iguana_biquad.limits.toml"
+include = "tests/cases/results/signoff/iguana_biquad.rows.toml"
 
 [library]
 cells = ["bias", "gm_cell"]
