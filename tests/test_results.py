@@ -222,8 +222,10 @@ def test_every_bench_of_the_sign_off_holds_the_extracted_core(results):
         record = results.Record("tt", "tt", 1.0, netlist)
         benches = {entry["name"] for entry in config["bench"]}
         for row in spec:
-            if row["figure"].split(".")[0] in benches:
-                assert results.source(config, row, [record]) == "extracted core", row["name"]
+            bench = row["figure"].split(".")[0]
+            if bench in benches:
+                expected = "model against extracted core" if bench == "model" else "extracted core"
+                assert results.source(config, row, [record]) == expected, row["name"]
 
 
 # WRITING
