@@ -58,6 +58,13 @@ plots: setup layout
 	$(PYTHON) doc/plots/response.py
 	$(PYTHON) doc/plots/layout.py
 
+# RECORDS
+# doc/records: f0 against x at every corner, the Q map and HD3 against level at tt, from the
+# block benches of each corner and the Verilog-A model; needs matplotlib
+records: setup layout model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) benches/records.py
+
 # CROSSINGS
 # doc/crossings.md, supply ramp and f0 ends at the crossing corners, outside CI
 crossings: setup

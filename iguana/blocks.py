@@ -52,6 +52,8 @@ Q_CHECK_BOUND = 2e-3          # free-running V(vcq1) - V(vcq2) against the fitte
 # The low range misses most at 2 GHz (2.3 % at ss_hot), far above its highest f0.
 CAPBANK_BOUND = 0.03          # capacitor bank admittance against its model, of |y|
 INSTANCE_AGREEMENT = 0.05     # the two offset loops' input admittances against each other
+LOAD_BOUND = 0.05             # sense load against g + j w c + two series R-C branches, of |y|
+LOAD_BAND = (5e6, 1e9)        # where the f0 of both ranges lies, with room
 BUFFER_AGREEMENT = 0.10       # buffer -3 dB frequency against 1 / (2 pi rout (cout_b + load))
 
 
@@ -498,6 +500,61 @@ def fit_capbank(frequency, high, low):
     return CapbankFit(cfix, rlead, coff, csw, rsw, miss_high, miss_low)
 
 
+@dataclass(frozen=True)
+class LoadFit:
+    conductance: float
+    capacitance: float                # what is left at high frequency
+    branches: tuple                   # (c, r) of each series branch, slowest first
+    miss: float
+
+
+def sense_admittance(frequency, conductance, capacitance, branches):
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    admittance = conductance + 1j * w * capacitance
+    for branch_c, branch_r in branches:
+        admittance = admittance + 1j * w * branch_c / (1 + 1j * w * branch_c * branch_r)
+    return admittance
+
+
+def fit_sense_load(frequency, admittance, band=LOAD_BAND):
+    """y = g + j w c + two series R-C branches, fitted over band in relative error.
+
+    The CMFB sense resistors and the offset loop's degenerated sense pair hang distributed R-C
+    on X, so their capacitance falls by a third to two thirds between 10 and 500 MHz, which a
+    single capacitor cannot follow across both ranges.
+    """
+    frequency = _frequencies(frequency, minimum=8)
+    admittance = _complex("admittance", admittance, minimum=8)
+    _same_length(frequency=frequency, admittance=admittance)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"fewer than 8 sweep points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    frequency, admittance = frequency[inside], admittance[inside]
+    w = 2 * np.pi * frequency
+    if np.any(admittance.imag <= 0):
+        raise FitError("the sense load is not capacitive")
+
+    # start from the capacitance at both band edges, the step split between two branches
+    low_c, high_c = admittance[0].imag / w[0], admittance[-1].imag / w[-1]
+    step = max(low_c - high_c, 0.01 * high_c)
+    start = [max(admittance[0].real, 1e-12), high_c, step / 2, 1 / (w[0] * 10 * step),
+             step / 2, 1 / (w[-1] / 5 * step)]
+    scale = np.array(start)
+
+    def residual(values):
+        g, c, c1, r1, c2, r2 = values * scale
+        miss = (sense_admittance(frequency, g, c, ((c1, r1), (c2, r2))) - admittance) / np.abs(admittance)
+        return np.concatenate([miss.real, miss.imag])
+
+    result = least_squares(residual, np.ones(6), bounds=(0, np.inf))
+    g, c, c1, r1, c2, r2 = result.x * scale
+    branches = tuple(sorted(((c1, r1), (c2, r2)), key=lambda branch: -branch[0] * branch[1]))
+    fitted = sense_admittance(frequency, g, c, branches)
+    miss = float(np.max(np.abs(fitted - admittance) / np.abs(admittance)))
+    _bound("sense load against its R-C model", miss, LOAD_BOUND)
+    return LoadFit(float(g), float(c), branches, miss)
+
+
 # DECKS
 @dataclass
 class Result:
@@ -793,14 +850,17 @@ def cmfb_body(context):
 
 
 def cmfb(context):
-    """Per-side differential input admittance of gm_cmfb, both inputs at the vcm DC level:
-    gs = Re y(1 MHz), cs = Im y(100 MHz) / w."""
+    """Per-side differential input admittance of gm_cmfb, both inputs at the vcm DC level, as
+    y = gs + j w cs + series(cs1, rs1) + series(cs2, rs2) from 5 MHz to 1 GHz."""
     plots, _ = context.run("blocks_cmfb", "gm_cmfb input admittance", cmfb_body(context))
     plot = _plots(plots, 1, "gm_cmfb bench")[0]
     frequency = plot.scale.real
     admittance = drive_admittance(plot, "m")
-    gs, cs = shunt(frequency, admittance)
-    return Result({"cs": cs, "gs": gs}, {"admittance": (frequency, admittance)})
+    load = fit_sense_load(frequency, admittance)
+    (cs1, rs1), (cs2, rs2) = load.branches
+    return Result({"cs": load.capacitance, "gs": load.conductance, "cs1": cs1, "rs1": rs1,
+                   "cs2": cs2, "rs2": rs2},
+                  {"admittance": (frequency, admittance), "load_miss": load.miss})
 
 
 # OFFSET LOOP
@@ -820,8 +880,9 @@ def offset_loop_body(context):
 
 
 def offset_loop(context):
-    """Per-side input admittance of the offset loop's sense inputs at the vcm DC level:
-    g_ofs = Re y(1 MHz), c_ofs = Im y(100 MHz) / w, the mean of the top's two instances."""
+    """Per-side input admittance of the offset loop's sense inputs at the vcm DC level, the mean
+    of the top's two instances, as y = g_ofs + j w c_ofs + series(c_ofs1, r_ofs1) +
+    series(c_ofs2, r_ofs2) from 5 MHz to 1 GHz."""
     plots, _ = context.run("blocks_offset_loop", "offset loop input admittance",
                            offset_loop_body(context))
     plot = _plots(plots, 1, "offset loop bench")[0]
@@ -830,9 +891,11 @@ def offset_loop(context):
     capacitances = [capacitance for _, capacitance in found]
     spread = abs(capacitances[0] - capacitances[1]) / max(capacitances)
     _bound("offset loop instances against each other", spread, INSTANCE_AGREEMENT)
-    parameters = {"c_ofs": float(np.mean(capacitances)),
-                  "g_ofs": float(np.mean([conductance for conductance, _ in found]))}
-    return Result(parameters, {"instances": found})
+    load = fit_sense_load(frequency, (drive_admittance(plot, "a") + drive_admittance(plot, "b")) / 2)
+    (c1, r1), (c2, r2) = load.branches
+    parameters = {"c_ofs": load.capacitance, "g_ofs": load.conductance, "c_ofs1": c1,
+                  "r_ofs1": r1, "c_ofs2": c2, "r_ofs2": r2}
+    return Result(parameters, {"instances": found, "load_miss": load.miss})
 
 
 # BUFFER
@@ -919,7 +982,8 @@ def capbank(context):
 
 # ALL BLOCKS
 PARAMETERS = ("gm_max nq fp go cout gin cin c3 ibase cm_ratio_db n_pd vos_pd vbe0 veref x_zero "
-              "share t_same t_cross g_tail i_hold vos_q cs gs c_ofs g_ofs av rout cout_b vshift "
+              "share t_same t_cross g_tail i_hold vos_q cs gs cs1 rs1 cs2 rs2 c_ofs g_ofs c_ofs1 "
+              "r_ofs1 c_ofs2 r_ofs2 av rout cout_b vshift "
               "cin_b gin_b cb1_cfix cb1_rlead cb1_coff cb1_csw cb1_rsw cb2_cfix cb2_rlead cb2_coff "
               "cb2_csw cb2_rsw vref vc_cm").split()
 

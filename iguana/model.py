@@ -12,7 +12,7 @@ from .reading import read_biquad
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "model" / "iguana_biquad.spice"
-MODULES = ["gm_cell", "predist", "capbank", "buffer", "cmfb"]
+MODULES = ["gm_cell", "predist", "capbank", "buffer", "cmfb", "offset_loop"]
 OSDI = ROOT / "build" / "model"
 SUBCKT = "iguana_biquad_model"
 

@@ -26,14 +26,8 @@ Ncm1 x1p x1n vref sense
 Ncm2 x2p x2n vref sense
 
 * OFFSET LOOP INPUTS
-Cof1p x1p vss {c_ofs}
-Cof1n x1n vss {c_ofs}
-Gof1p x1p vss x1p vss {g_ofs}
-Gof1n x1n vss x1n vss {g_ofs}
-Cof2p x2p vss {c_ofs}
-Cof2n x2n vss {c_ofs}
-Gof2p x2p vss x2p vss {g_ofs}
-Gof2n x2n vss x2n vss {g_ofs}
+Nof1 x1p x1n sense_ofs
+Nof2 x2p x2n sense_ofs
 
 * CAPACITORS
 Ncb1 x1p x1n range vdd bank1
@@ -55,7 +49,9 @@ Cw2n x2n vss {cw_x2}
 + veref={veref} t_same={t_same} t_cross={t_cross} g_tail={g_tail}
 .model predist_q iguana_predist share={share} i_hold={i_hold} n_pd={n_pd} vos={vos_q}
 + vbe0={vbe0} veref={veref}
-.model sense iguana_cmfb gs={gs} cs={cs}
+.model sense iguana_cmfb gs={gs} cs={cs} cs1={cs1} rs1={rs1} cs2={cs2} rs2={rs2}
+.model sense_ofs iguana_offset_loop g_ofs={g_ofs} c_ofs={c_ofs} c_ofs1={c_ofs1}
++ r_ofs1={r_ofs1} c_ofs2={c_ofs2} r_ofs2={r_ofs2}
 .model bank1 iguana_capbank cfix={cb1_cfix} rlead={cb1_rlead} csw={cb1_csw} rsw={cb1_rsw}
 + coff={cb1_coff}
 .model bank2 iguana_capbank cfix={cb2_cfix} rlead={cb2_rlead} csw={cb2_csw} rsw={cb2_rsw}

@@ -432,3 +432,41 @@ def test_predist_deck_reads_the_q_feeds_apart():
     assert "Xpf itp itn vcf1 vcf2 fq1 fq2 eref" in body
     assert "Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh qoff vdd 0 bias" in body
     assert body.count(" op\n") + body.count("\nop\n") == len(blocks.predist_settings())
+
+
+# SENSE LOADS
+LOAD_FREQUENCY = np.logspace(6, 9.5, 80)
+
+
+def test_sense_load_returns_its_branches():
+    admittance = blocks.sense_admittance(LOAD_FREQUENCY, 0.7e-6, 25e-15,
+                                         ((10e-15, 600e3), (3e-15, 90e3)))
+    fit = blocks.fit_sense_load(LOAD_FREQUENCY, admittance)
+    assert fit.capacitance == pytest.approx(25e-15, rel=0.02)
+    assert fit.conductance == pytest.approx(0.7e-6, rel=0.05)
+    (slow_c, slow_r), (fast_c, fast_r) = fit.branches
+    assert slow_c * slow_r > fast_c * fast_r
+    assert slow_c + fast_c == pytest.approx(13e-15, rel=0.05)
+    assert fit.miss < 0.01
+
+
+def test_sense_load_keeps_a_doubled_capacitance():
+    plain = blocks.sense_admittance(LOAD_FREQUENCY, 0.0, 20e-15, ((10e-15, 500e3),))
+    doubled = blocks.fit_sense_load(LOAD_FREQUENCY, 2 * plain)
+    assert doubled.capacitance == pytest.approx(40e-15, rel=0.02)
+
+
+def test_sense_load_refuses_an_inductive_or_short_sweep():
+    admittance = blocks.sense_admittance(LOAD_FREQUENCY, 0.0, 20e-15, ())
+    with pytest.raises(blocks.FitError):
+        blocks.fit_sense_load(LOAD_FREQUENCY, -admittance)
+    with pytest.raises(blocks.FitError):
+        blocks.fit_sense_load(LOAD_FREQUENCY[:5], admittance[:5])
+
+
+def test_sense_load_refuses_a_response_it_cannot_follow():
+    # a capacitance that rises with frequency is no R-C ladder
+    w = 2 * np.pi * LOAD_FREQUENCY
+    rising = 1j * w * 20e-15 * (1 + LOAD_FREQUENCY / 1e8)
+    with pytest.raises(blocks.FitError, match="sense load"):
+        blocks.fit_sense_load(LOAD_FREQUENCY, rising)

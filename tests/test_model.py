@@ -126,6 +126,30 @@ def test_buffer_gain_and_level(tmp_path, compiled):
     assert plot["v(outp)"][0].real == pytest.approx(0.85 * 0.8 + 1.1, rel=1e-4)
 
 
+# SENSE LOADS
+def test_offset_loop_load_has_its_series_branches(tmp_path, compiled):
+    body = "\n".join([
+        ".model load iguana_offset_loop g_ofs=1u c_ofs=6f c_ofs1=10f r_ofs1=600k c_ofs2=8f r_ofs2=90k",
+        "Vxp xp 0 dc 0.8 ac 1", "Vxn xn 0 0.8", "Nload xp xn load"])
+    plot = simulate(tmp_path, compiled, body, ["ac dec 5 1e6 1e9", "write test.raw i(vxp)"])[0]
+    frequency = plot.scale.real
+    w = 2 * np.pi * frequency
+    expected = (1e-6 + 1j * w * 6e-15 + 1j * w * 10e-15 / (1 + 1j * w * 10e-15 * 600e3)
+                + 1j * w * 8e-15 / (1 + 1j * w * 8e-15 * 90e3))
+    assert np.allclose(-plot["i(vxp)"], expected, rtol=1e-4)
+
+
+def test_cmfb_holds_the_common_mode_and_loads_the_difference(tmp_path, compiled):
+    body = "\n".join([
+        ".model sense iguana_cmfb gs=1u cs=20f cs1=10f rs1=500k cs2=0 rs2=1e5",
+        "Vr vref 0 0.85", "Ixp 0 xp 1u", "Ixn 0 xn 1u", "Cxp xp 0 1p", "Cxn xn 0 1p",
+        "Nsense xp xn vref sense"])
+    plot = simulate(tmp_path, compiled, body, ["op", "write test.raw v(xp) v(xn)"])[0]
+    # 1 uA into each side against 1 mS of common-mode hold
+    assert plot["v(xp)"][0].real == pytest.approx(0.851, abs=1e-6)
+    assert plot["v(xn)"][0].real == pytest.approx(0.851, abs=1e-6)
+
+
 # PARAMETER FILE
 def test_parameter_file_refuses_a_missing_or_bad_value():
     names = model.required()
@@ -152,7 +176,8 @@ def test_wire_loads_read_from_the_top():
 # WHOLE MODEL
 IDEAL = dict(vref=0.85, gm_max=0.6e-3, nq=1, c3=0, fp=1e13, go=0, cout=50e-15, gin=0, cin=12e-15,
              ibase=0, n_pd=1, vos_pd=0, vbe0=0.8, veref=0.7, t_same=0.66, t_cross=0.53,
-             g_tail=0.48, share=0.1, i_hold=5e-6, vos_q=0, gs=0, cs=20e-15, c_ofs=3e-15, g_ofs=0,
+             g_tail=0.48, share=0.1, i_hold=5e-6, vos_q=0, gs=0, cs=20e-15, cs1=0, rs1=1e6, cs2=0,
+             rs2=1e5, c_ofs=3e-15, g_ofs=0, c_ofs1=0, r_ofs1=1e6, c_ofs2=0, r_ofs2=1e5,
              cb1_cfix=73e-15, cb1_rlead=1, cb1_csw=400e-15, cb1_rsw=1, cb1_coff=20e-15,
              cb2_cfix=42e-15, cb2_rlead=1, cb2_csw=400e-15, cb2_rsw=1, cb2_coff=20e-15,
              av=0.85, vshift=1.2, rout=1, cout_b=0, gin_b=0, cin_b=54e-15, cw_x1=10e-15,
