@@ -2,7 +2,6 @@ import argparse
 import csv
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +26,8 @@ def commit():
 
 
 def corner_model(corner):
-    context = bench.Context(folder=bench.ROOT / "build" / "records" / corner, corner=corner)
+    context = bench.Context(folder=bench.ROOT / "build" / "records" / corner, corner=corner,
+                            extracted=True)
     parameters = blocks.measure(context)
     parameters.update(model.wire_loads(context.top.read_text()))
     return context, model.ModelBiquad(context.folder / "model", parameters, context.temp,
@@ -116,6 +116,7 @@ def plots(run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
 
     def read(name):
         with open(RECORDS / f"{name}.csv", newline="") as handle:
@@ -132,6 +133,7 @@ def plots(run):
         axis.axhline(limit, color="grey", linewidth=0.5)
     axis.set(xlabel="tuning ratio x", ylabel="f0 (MHz)", yscale="log",
              title=f"f0 at Q = 2, model, commit {run}")
+    axis.yaxis.set_major_formatter(ScalarFormatter())
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(RECORDS / "f0_tuning.png", dpi=90)
@@ -146,6 +148,9 @@ def plots(run):
     axis.axhline(2, color="grey", linewidth=0.5)
     axis.set(xlabel="Q control u", ylabel="Q", yscale="log",
              title=f"Q map at tt, model, commit {run}")
+    axis.set_yticks([0.3, 0.5, 1, 1.5, 2, 3, 5])
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(RECORDS / "q_map.png", dpi=90)
@@ -167,9 +172,13 @@ def plots(run):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="+", default=list(bench.CORNERS))
+    parser.add_argument("--plots", action="store_true", help="redraw the plots from the CSV files")
     arguments = parser.parse_args()
     RECORDS.mkdir(parents=True, exist_ok=True)
     run = commit()
+    if arguments.plots:
+        plots((RECORDS / "run.txt").read_text().split("commit ")[1].split(":")[0])
+        return
     models = {corner: corner_model(corner) for corner in arguments.corners}
     print(tuning(models))
     _, typical = models.get("tt") or corner_model("tt")

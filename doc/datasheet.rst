@@ -262,9 +262,48 @@ cell current (Design review, Review of the first cut, R3.11).
 Behavioural model
 -----------------
 
-model/ contains a Verilog-A model of each block and a model top wired as the transistor top. Its
-parameters come from block benches at each corner. The row model_f0 compares its f0 with the
-transistors, and ``make model`` builds it with OpenVAF into build/model.
+model/ holds a Verilog-A model of each block and a model top, ``iguana_biquad_model`` in
+model/iguana_biquad.spice, with the pins of the IP and the wiring of the transistor top. A system
+simulation can drop it in place of the transistors. ``make model`` compiles each block with
+OpenVAF into build/model/*.osdi, which ngspice loads with ``pre_osdi``. Every node returns its
+current to ground, so vss must be node 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - module
+     - equations
+   * - gm_cell
+     - iguana_gm
+     - i(outp) = -gm_max tanh((vc1 - vc2) / 2 nq VT) (vd + c3 vd^3) / (1 + j f / fp), go and cout
+       on each output, gin and cin on each input, quad base current ibase split by the steering
+   * - predist
+     - iguana_predist
+     - diodes v = veref + vbe0 + n_pd VT ln(I / 50 uA) +- vos / 2 fed with share I1 + i_hold and
+       share I2 + i_hold less the base currents, tracking outputs t_same and t_cross, cross-coupled
+       Q gain pair with tail g_tail (I1 - I2)
+   * - capbank
+     - iguana_capbank
+     - C_fix in series with R_lead, C_sw through the switch (rsw) in the low range and through the
+       bottom-plate capacitance (coff in all) in the high range
+   * - buffer
+     - iguana_buffer
+     - v(out) = av v(in) + vshift behind rout, cout_b and cin_b, gin_b
+   * - gm_cmfb
+     - iguana_cmfb
+     - holds the mean of xp and xn at vcm, sense load gs, cs and two series R-C branches a side
+   * - offset_loop
+     - iguana_offset_loop
+     - sense load g_ofs, c_ofs and two series R-C branches a side; the slow correction is left out
+
+The model bench measures every parameter with block benches of the extracted core at the corner it
+runs (iguana/blocks.py) and writes them as a .param file beside the run. The CMFB and offset-loop
+sense loads take two R-C branches each, because their capacitance falls by a third to two thirds
+across the f0 range (design failure note "Model f0 off by the sense loads"). The model leaves out
+mismatch, the offset loops' correction and the common-mode loop dynamics, and holds no noise.
+The row model_f0 compares its f0 with the transistors over x = 0.1 to 0.9 in both ranges, each
+biquad at Q near 2 with its own Q control.
 
 Layout
 ------

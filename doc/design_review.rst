@@ -27,7 +27,11 @@ First review
        E_ref. All four drains join into one lv PMOS mirror input. A 1 uA bleed holds the joined
        drain down while the inputs are still off in the ramp.
      - swing (vlv_max_v over every lv device, six power-up orders); cmfb (the X1 loop, which
-       depends on the residual common-mode gain of the cells)
+       depends on the residual common-mode gain of the cells); gm_cell, the block bench of one
+       extracted cell, prints the cell's common-mode over differential transconductance at x = 0.5
+       (cm_ratio_10mhz_db, cm_ratio_db at 200 MHz). In its ``signoff sim`` runs of commit a72cb94
+       the cancellation held to -11 to -26 dB at 10 MHz and was gone at 200 MHz (-0.6 to +1.3 dB),
+       so it is listed open as cell_cm_gain
    * - DR2
      - The F pole and the negative input conductance of the buffer leave too little damping to set
        Q = 2 at ratio 0.9 in the high range.

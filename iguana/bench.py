@@ -86,14 +86,27 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def cells_netlist():
-    return "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+DRAWN = ("gm_cell", "gm_cmfb")
+EXTRACTED = ROOT / "build" / "extracted" / "own"
+
+
+def cells_netlist(extracted=False):
+    """Every block's netlist; with extracted, the drawn cells from make layout's own extraction."""
+    texts = []
+    for cell in CELLS:
+        path = ROOT / "spice" / f"{cell}.spice"
+        if extracted and cell in DRAWN:
+            path = EXTRACTED / f"{cell}.spice"
+            if not path.exists():
+                raise BenchError(f"{path} is missing; run make layout")
+        texts.append(path.read_text())
+    return "".join(texts)
 
 
 class Context:
     """Where a bench runs: inside a sign-off command, or in a folder of its own."""
 
-    def __init__(self, folder=None, corner=None):
+    def __init__(self, folder=None, corner=None, extracted=False):
         signoff_dir = os.environ.get("SIGNOFF_DIR")
         if folder is None and signoff_dir:
             self.folder = Path(signoff_dir)
@@ -109,7 +122,7 @@ class Context:
             self.header = self.folder / "header.spice"
             self.header.write_text(header(self.corner))
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text(cells_netlist())
+            self.netlist.write_text(cells_netlist(extracted))
             _, self.vdd, self.temp, *_ = CORNERS[self.corner]
         # a copy of the top, so every deck of one bench run sees the same top as its cells
         self.top = self.folder / "iguana_biquad.spice"
