@@ -139,26 +139,35 @@ class Context:
     def run(self, name, title, body, timeout=1800):
         """Writes NAME.cir, runs it and returns the plots of NAME.raw with the log text."""
         self.runs += 1
-        deck = self.folder / f"{name}.cir"
-        raw = self.folder / f"{name}.raw"
-        log = self.folder / f"{name}.log"
-        raw.unlink(missing_ok=True)
-        deck.write_text(self.deck(title, body.replace("%RAW%", raw.name)))
         environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2")
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                    capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{deck}: ngspice took over {timeout} s") from error
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        failure = FAILURES.search(text)
-        if result.returncode != 0 or failure:
-            reason = failure.group(0) if failure else f"exit {result.returncode}"
-            raise BenchError(f"{deck}: {reason}, see {log}")
-        if not raw.exists():
-            raise BenchError(f"{deck}: no raw file written, see {log}")
-        return read_raw(raw), text
+        return run_deck(self.folder, name, lambda raw: self.deck(title, body.replace("%RAW%", raw)),
+                        environment, timeout)
+
+
+def run_deck(folder, name, write, environment, timeout, error=BenchError):
+    """Runs folder/NAME.cir, whose text write(raw file name) gives, and reads NAME.raw.
+
+    A run is void when ngspice exits non-zero, prints one of FAILURES or writes no raw file.
+    """
+    deck = folder / f"{name}.cir"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
+    deck.write_text(write(raw.name))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as timed_out:
+        raise error(f"{deck}: ngspice took over {timeout} s") from timed_out
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    failure = FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0) if failure else f"exit {result.returncode}"
+        raise error(f"{deck}: {reason}, see {log}")
+    if not raw.exists():
+        raise error(f"{deck}: no raw file written, see {log}")
+    return read_raw(raw), text
 
 
 def measures(text):

@@ -63,9 +63,9 @@ def thermal_voltage(temp):
 
 
 # INPUT CHECKS
-def _real(name, values, minimum=3):
+def _array(name, values, minimum, kind):
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError):
         raise FitError(f"{name} is not a sequence of numbers") from None
     if array.ndim != 1 or array.size < minimum:
@@ -73,18 +73,14 @@ def _real(name, values, minimum=3):
     if not np.all(np.isfinite(array)):
         raise FitError(f"{name} holds NaN or infinite values")
     return array
+
+
+def _real(name, values, minimum=3):
+    return _array(name, values, minimum, float)
 
 
 def _complex(name, values, minimum=3):
-    try:
-        array = np.asarray(values, dtype=complex)
-    except (TypeError, ValueError):
-        raise FitError(f"{name} is not a sequence of numbers") from None
-    if array.ndim != 1 or array.size < minimum:
-        raise FitError(f"{name} must be 1-D with at least {minimum} points")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds NaN or infinite values")
-    return array
+    return _array(name, values, minimum, complex)
 
 
 def _same_length(**arrays):

@@ -1,13 +1,11 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import astuple
 from pathlib import Path
 
 from . import bench
 from .qsearch import Point
-from .rawfile import read_raw
 from .reading import read_biquad
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,26 +102,9 @@ class ModelBiquad:
 
     def run(self, name, title, body, timeout=300):
         self.runs += 1
-        deck = self.folder / f"{name}.cir"
-        raw = self.folder / f"{name}.raw"
-        log = self.folder / f"{name}.log"
-        raw.unlink(missing_ok=True)
-        deck.write_text(self.deck(title, body.replace("%RAW%", raw.name)))
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    capture_output=True, text=True, timeout=timeout,
-                                    env=dict(os.environ))
-        except subprocess.TimeoutExpired as error:
-            raise ModelError(f"{deck}: ngspice took over {timeout} s") from error
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        failure = bench.FAILURES.search(text)
-        if result.returncode != 0 or failure:
-            reason = failure.group(0) if failure else f"exit {result.returncode}"
-            raise ModelError(f"{deck}: {reason}, see {log}")
-        if not raw.exists():
-            raise ModelError(f"{deck}: no raw file written, see {log}")
-        return read_raw(raw), text
+        return bench.run_deck(self.folder, name,
+                              lambda raw: self.deck(title, body.replace("%RAW%", raw)),
+                              dict(os.environ), timeout, ModelError)
 
     def sweep(self, setting):
         key = astuple(setting)
