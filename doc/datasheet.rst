@@ -99,6 +99,14 @@ linear in x and free of VT, while input swing, DC gain and output common mode st
 quad bases on each predistortion diode cost about 2 % of x at 0.9. This is not compensated and
 is counted in the f0 margins.
 
+The drawn parts follow the two laws with different slopes. The gm_cell bench of the run of
+52547cd (extracted cell) fits the quad's steering with nq = 1.24 to 1.40 in place of 1 and the
+diodes' logarithm with n_pd = 1.06 to 1.08, over the four corners. Gm then follows
+Gm_max tanh((n_pd / nq) artanh x): at tt, Gm / x is 0.285 mS at x = 0.1 and 0.313 mS at x = 0.9,
+so Gm is linear in x within about 10 % of its slope. The quad's Gm against its own vc1 - vc2
+follows the tanh law with nq within 0.35 % of Gm_max at every corner. The model carries both
+factors.
+
 With C1 and C2 the differential capacitances of X1 and X2 and G1 and G2 their differential
 conductances (G2 contains the net damping of Gm22a and Gm22b), the biquad has
 
@@ -198,7 +206,562 @@ the same run with the status that signoff gives each row.
 
 .. results begin
 
-The table is written here by doc/results.py from the last whole run.
+.. written by doc/results.py from the run's spec/values.csv
+
+Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - margin (%)
+     - source
+   * - f0_low_min
+     - <= 25
+     - MHz
+     - 14.63
+     - 11.3
+     - 12.88
+     - 17.46
+     - 30.2
+     - extracted core
+   * - f0_low_max
+     - >= 100
+     - MHz
+     - 149.3
+     - 115.4
+     - 135.5
+     - 178.5
+     - 15.4
+     - extracted core
+   * - f0_high_min
+     - <= 90
+     - MHz
+     - 45.7
+     - 35.96
+     - 41.6
+     - 52.84
+     - 41.3
+     - extracted core
+   * - f0_high_max
+     - >= 400
+     - MHz
+     - 534.4
+     - 418.3
+     - 515.1
+     - 612.6
+     - 4.6
+     - extracted core
+   * - q50_low
+     - <= 1.5
+     -
+     - 0.8304
+     - 0.9375
+     - 0.8984
+     - 0.7474
+     - 37.5
+     - extracted core
+   * - q50_high
+     - >= 3
+     -
+     - 5.279
+     - 4.573
+     - 5.295
+     - 5.625
+     - 52.4
+     - extracted core
+   * - q200_low
+     - <= 1.5
+     -
+     - 0.9572
+     - 1.053
+     - 0.9759
+     - 0.9192
+     - 29.8
+     - extracted core
+   * - q200_high
+     - >= 3
+     -
+     - 3.869
+     - 4.019
+     - 3.746
+     - 4.2
+     - 24.9
+     - extracted core
+   * - hd3_low_r01
+     - <= -40
+     - dBc
+     - -71.69
+     - -73.62
+     - -70.31
+     - -71.11
+     - 75.8
+     - extracted core
+   * - hd3_low_r09
+     - <= -40
+     - dBc
+     - -75.62
+     - -77.13
+     - -73.08
+     - -78
+     - 82.7
+     - extracted core
+   * - hd3_high_r01
+     - <= -40
+     - dBc
+     - -70.28
+     - -70.56
+     - -67.57
+     - -70.95
+     - 68.9
+     - extracted core
+   * - hd3_high_r09
+     - <= -40
+     - dBc
+     - -64.49
+     - -71.41
+     - -66.15
+     - -61.69
+     - 54.2
+     - extracted core
+   * - vce_peak
+     - <= 1.5
+     - V
+     - 1.301
+     - 1.359
+     - 1.225
+     - 1.29
+     - 9.4
+     - extracted core
+   * - vlv_peak
+     - <= 1.32
+     - V
+     - 1.073
+     - 1.223
+     - 1.155
+     - 1.094
+     - 7.3
+     - extracted core
+   * - cmfb_pm
+     - >= 55
+     - deg
+     - 77.56
+     - 74.09
+     - 83.5
+     - 70.45
+     - 28.1
+     - extracted core
+   * - power
+     - <= 22
+     - mW
+     - 20.3
+     -
+     -
+     -
+     - 7.7
+     - extracted core
+   * - bandpass_tt
+     - >= 9
+     - dB
+     - 13.76
+     -
+     -
+     -
+     - 52.9
+     - extracted core
+   * - bandpass
+     - >= 9
+     - dB
+     - 13.48
+     - 13.54
+     - 13.47
+     - 13.39
+     - 48.8
+     - extracted core
+   * - bandpass_mc
+     - >= 9
+     - dB
+     - 1.214
+     -
+     -
+     -
+     - -86.5
+     - extracted core
+   * - startup
+     - <= 2
+     - us
+     - 1.018
+     - 1.01
+     - 1.012
+     - 1.01
+     - 49.1
+     - extracted core
+   * - model_f0
+     - <= 5
+     - %
+     - 1.52
+     - 2.04
+     - 1.75
+     - 1.65
+     - 59.2
+     - model against extracted core
+   * - cm_shift
+     - <= 25 (stretch)
+     - mV
+     - 0.1323
+     - 0.2107
+     - 0.1249
+     - 0.1212
+     - 99.2
+     - extracted core
+   * - noise_in
+     - <= 15 (stretch)
+     - nV/rtHz
+     - 160.1
+     - 147.9
+     - 152.1
+     - 166
+     - -1006.7
+     - extracted core
+   * - offset
+     - reported (stretch)
+     - mV
+     - -30.05 to 31
+     -
+     -
+     -
+     -
+     - extracted core
+   * - q_control_stable
+     - >= 0.02
+     -
+     - 0.07633
+     - 0.1217
+     - 0.07133
+     - 0.09176
+     - 256.6
+     - extracted core
+   * - f0_at_q2
+     - >= 1.9 and <= 2.1
+     -
+     - 2.041
+     - 2.04
+     - 1.992
+     - 2.05
+     - 2.4
+     - extracted core
+   * - q2_control
+     - <= 0.8
+     -
+     - 0.7536
+     - 0.7846
+     - 0.7372
+     - 0.7678
+     - 1.9
+     - extracted core
+   * - q_f0_target
+     - <= 1
+     - %
+     - 0.268
+     - 0.23
+     - 0.0787
+     - 0.194
+     - 73.2
+     - extracted core
+   * - hd3_at_q2
+     - >= 1.9 and <= 2.1
+     -
+     - 2.002
+     - 2.047
+     - 1.973
+     - 1.963
+     - 2.5
+     - extracted core
+   * - bandpass_tran_at_q2
+     - >= 1.9 and <= 2.1
+     -
+     - 1.954
+     -
+     -
+     -
+     - 2.8
+     - extracted core
+   * - noise_at_q2
+     - >= 1.9 and <= 2.1 (stretch)
+     -
+     - 1.965
+     - 1.964
+     - 1.97
+     - 1.97
+     - 3.4
+     - extracted core
+   * - noise_f0_target
+     - <= 2 (stretch)
+     - %
+     - 0.117
+     - 0.0608
+     - 0.312
+     - 0.0895
+     - 84.4
+     - extracted core
+   * - startup_range_open
+     - <= 2
+     - us
+     - 9e-06
+     - 1.1e-05
+     - 1.1e-05
+     - 8e-06
+     - 100.0
+     - extracted core
+   * - startup_range_close
+     - <= 2
+     - us
+     - 3e-06
+     - 9e-06
+     - 7e-06
+     - 7e-06
+     - 100.0
+     - extracted core
+   * - swing_reruns
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_f0
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_q
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_qends
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_swing
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_cmfb
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_tuning
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_noise
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_bandpass_tran
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     - 0 (absolute)
+     - extracted core
+   * - fpole_ratio
+     - >= 3.5
+     -
+     - 7.244
+     - 7.518
+     - 7.248
+     - 7.074
+     - 102.1
+     - extracted core
+   * - offset_loop_pm
+     - >= 55
+     - deg
+     - 83.23
+     - 83.68
+     - 85.89
+     - 80.58
+     - 46.5
+     - extracted core
+   * - offset_loop_crossover
+     - >= 10
+     -
+     - 24.51
+     - 24.21
+     - 34.06
+     - 20.59
+     - 105.9
+     - extracted core
+   * - retries_offset_loop
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - vlv_offset_mc
+     - <= 1.32
+     - V
+     - 0.9512
+     -
+     -
+     -
+     - 27.9
+     - extracted core
+   * - offset_powerup_mc
+     - >= 1
+     -
+     - 0
+     -
+     -
+     -
+     - -100.0
+     - extracted core
+   * - offset_max_abs
+     - reported (stretch)
+     - mV
+     - 106.3
+     -
+     -
+     -
+     -
+     - extracted core
+   * - retries_offset
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     - 0 (absolute)
+     - extracted core
+   * - bandpass_at_q2
+     - >= 1.8 and <= 2.2
+     -
+     - 1.954
+     - 2.04
+     - 2.051
+     - 2.05
+     - 6.8
+     - extracted core
+   * - bandpass_at_q2_mc
+     - >= 1.8 and <= 2.2
+     -
+     - -12.57
+     -
+     -
+     -
+     - -798.3
+     - extracted core
+   * - q2_control_bandpass
+     - <= 0.8
+     -
+     - 0.7536
+     - 0.7846
+     - 0.7372
+     - 0.7678
+     - 1.9
+     - extracted core
+   * - q2_control_mc
+     - <= 0.8
+     -
+     - 1
+     -
+     -
+     -
+     - -25.0
+     - extracted core
+   * - retries_bandpass
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_bandpass_mc
+     - <= 0
+     -
+     - 0
+     -
+     -
+     -
+     - 0 (absolute)
+     - extracted core
+   * - retries_fpole
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - extracted core
+   * - retries_model
+     - <= 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (absolute)
+     - model against extracted core
+   * - gm_law_zero
+     - >= -0.02 and <= 0.02
+     -
+     - 2.3e-06
+     - -1.234e-05
+     - -4.464e-06
+     - 5.699e-06
+     - 99.9
+     - extracted core
 
 .. results end
 
@@ -225,7 +788,83 @@ misses the limit.
 
 .. mismatch results begin
 
-The table is written here by doc/results.py from the last whole run.
+.. written by doc/results.py from the run's spec/values.csv
+
+Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - samples with a value
+     - worst sample
+     - worst value
+     - samples that miss
+   * - bandpass_mc
+     - >= 9
+     - dB
+     - 12 of 12
+     - tt sample 12
+     - 1.214
+     - 4
+   * - offset
+     - reported (stretch)
+     - mV
+     - 3sigma of 16 samples
+     -
+     - -30.05 to 31
+     - reported
+   * - vlv_offset_mc
+     - <= 1.32
+     - V
+     - 16 of 16
+     - tt sample 15
+     - 0.9512
+     - 0
+   * - offset_powerup_mc
+     - >= 1
+     -
+     - 16 of 16
+     - tt sample 2
+     - 0
+     - 11
+   * - offset_max_abs
+     - reported (stretch)
+     - mV
+     - 16 of 16
+     - tt sample 15
+     - 106.3
+     - reported
+   * - retries_offset
+     - <= 0
+     -
+     - 16 of 16
+     - tt sample 1
+     - 0
+     - 0
+   * - bandpass_at_q2_mc
+     - >= 1.8 and <= 2.2
+     -
+     - 12 of 12
+     - tt sample 10
+     - -12.57
+     - 8
+   * - q2_control_mc
+     - <= 0.8
+     -
+     - 12 of 12
+     - tt sample 1
+     - 1
+     - 9
+   * - retries_bandpass_mc
+     - <= 0
+     -
+     - 12 of 12
+     - tt sample 1
+     - 0
+     - 0
 
 .. mismatch results end
 
@@ -237,7 +876,31 @@ and checks the phase margin of that common-mode loop at every corner.
 
 .. core results begin
 
-The table is written here by doc/results.py from the last whole run.
+.. written by doc/results.py from the run's spec/values.csv
+
+Run: ``signoff run signoff/gm_core.toml`` on commit 52547cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - margin (%)
+     - source
+   * - core_cmfb_pm
+     - >= 55
+     - deg
+     - 73.78
+     - 75.73
+     - 81.88
+     - 65.58
+     - 19.2
+     - extracted core
 
 .. core results end
 
@@ -303,7 +966,15 @@ sense loads take two R-C branches each, because their capacitance falls by a thi
 across the f0 range (design failure note "Model f0 off by the sense loads"). The model leaves out
 mismatch, the offset loops' correction and the common-mode loop dynamics, and holds no noise.
 The row model_f0 compares its f0 with the transistors over x = 0.1 to 0.9 in both ranges, each
-biquad at Q near 2 with its own Q control.
+biquad at Q near 2 with its own Q control. In the run of 52547cd the largest f0 error of that
+sweep was 1.52 % at tt, 2.04 % at ss_hot, 1.75 % at ss_cold and 1.65 % at ff_cold, against 5 %.
+
+The model's distortion comes from the quad's cubic term c3 alone (c3 = -0.35 to -0.49 over the
+corners, from the gm_cell bench). At 200 mVpp and tt its HD3 (``make records``) is -70.9 and
+-69.5 dBc in the low range and -66.8 and -68.6 dBc in the high range at x = 0.1 and 0.9, where
+the transistors' swing bench of the same run reads -71.7, -75.6, -70.3 and -64.5 dBc. The model
+is within 6 dB of the transistors there, on both sides, so it gives the level of HD3 and its
+slope against level, not a figure to sign off.
 
 Layout
 ------
@@ -339,25 +1010,36 @@ Known limits
 
 - The kit draws a 10 % area error for each npn13G2 instance, which spreads the gain of each quad
   by about 50 % at x = 0.1. Under mismatch the Q control then ends before Q = 2 in some samples,
-  and the selectivity is read off its point there, so bandpass_mc, bandpass_at_q2_mc and
-  q2_control_mc stay open. In the run of 86de3ef the selectivity missed at x = 0.1, and at
-  x = 0.5 in the one sample where the Q control ended before Q = 2 at every x (X1 offset under
+  and the selectivity is read off its end point there, so bandpass_mc, bandpass_at_q2_mc and
+  q2_control_mc stay open. In the run of 52547cd the selectivity missed in 4 of 12 samples, at
+  x = 0.1 and, in sample 12, at x = 0.5, where the Q control ended at Q = 0.95 (X1 offset under
   mismatch).
-- A power-up made straight at x = 0.1 ends off the operating point in some mismatch samples,
-  because the offset loops relax while Gm12 and Gm21 steer less than the offset currents
-  (offset_powerup_mc). A power-up at mid tuning, then tuned, holds in every sample.
+- In that run 6 of the 72 mismatch points at x = 0.1 (samples 2, 10, 11 and 12) gave Q < 0 at
+  the end of the Q control, and sample 10 at x = 0.1, high range, has a right-half-plane pole
+  pair at u = +1: some dice oscillate at the low tuning end. The bandpass bench still printed a
+  selectivity for those points, read off the response peak. The Q-control span that holds on
+  every die has not been worked out, and the stability row q_control_stable runs without
+  mismatch only.
+- A power-up made straight at x = 0.1 ends 0.27 to 1.10 V off the operating point in 8 of 16
+  mismatch samples, because the offset loops relax while Gm12 and Gm21 steer less than the
+  offset currents (offset_powerup_mc). At x = 0.9, 4 samples are 10.7 to 15.4 mV off at the end
+  of the run, the X2 loop still settling. A power-up at mid tuning, then tuned, holds in every
+  sample.
 - The n-well under the offset loops' sense resistors (on their tail node t) is not drawn, and its
   junction estimate of 120 fF is not in the schematic, because it stalled the ff_cold power-up
   (CMFB sense well junction). The gm_cmfb sense well is drawn on ta, and its junction is in the
   extracted netlist.
-- The output common mode was 2.0 to 2.3 V on the first cut against the planned 1.85 V, which
-  leaves about 0.7 V across the buffer's current source at 2.97 V. It has not been measured again
-  on this netlist.
-- The X2 CMFB had 45 to 57 dB of DC gain on the first cut against the 60 dB aim (Design review,
-  First review, DR6). It has not been measured again on this netlist, and the startup row holds.
-- There is no block bench of gm_cell yet, so the cell's common-mode gain is not measured. The F
-  pole is measured in the whole biquad by the fpole bench.
+- The output common mode is 2.00 V (ff_cold) to 2.25 V (ss_cold) in the run of 52547cd against
+  the planned 1.85 V. At ss_hot, 2.97 V, it is 2.24 V, which leaves about 0.73 V across the
+  buffer's current source.
+- The X2 CMFB has 43.6 to 50.0 dB of DC gain at tt, ss_hot and ss_cold and 60.2 to 62.8 dB at
+  ff_cold in the run of 52547cd, against the 60 dB aim (Design review, First review, DR6). The
+  startup and cm_shift rows hold.
+- The gm_cell bench reads the cell's common-mode over differential transconductance at x = 0.5
+  at -11.1 to -26.0 dB at 10 MHz but -0.6 to +1.3 dB at 200 MHz, over the corners of the run of
+  52547cd: the M3/M4 mirror does not keep pace with the quad at f0 (Design review, First review,
+  DR1). The CM loops that this feeds keep their phase margin (rows cmfb_pm and core_cmfb_pm).
 - The design does not meet the input noise stretch row (see Noise).
-- The model_f0 row and the planted predistortion fault that must move a model figure are open,
-  because the model bench is not in the sign-off configuration yet.
+- The behavioural model holds no mismatch, noise, offset correction or common-mode loop
+  dynamics, and its HD3 is within 6 dB of the transistors' (see Behavioural model).
 - Only gm_cell and gm_cmfb are drawn.

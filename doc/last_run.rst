@@ -4,31 +4,39 @@ Last whole run
 The results tables of the README and the datasheet come from the run below. These notes will be
 replaced when the tables are written from a new run.
 
-Run of 86de3ef
+Run of 52547cd
 --------------
 
-The run was ``bash .ci/run`` on a clean clone of commit 86de3ef with an empty HOME and CI=true.
+The run was ``bash .ci/run`` on a clean clone of commit 52547cd with an empty HOME and CI=true.
 Every bench simulated gm_cell and gm_cmfb from their extracted layouts and the other five blocks
-from their schematics.
+from their schematics. The model bench compiled the Verilog-A blocks of ``make model`` and took
+their parameters from block benches of the extracted cells at each corner.
 
-- 314 tests passed.
+- 425 tests passed.
 - ``signoff run signoff/gm_core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, core_cmfb_pm
   and the layout fault).
-- ``signoff run signoff/iguana_biquad.toml`` ended SIGNOFF OPEN. 47 of 52 spec items were met,
-  and both planted CMFB faults were caught on the drawn, faulty gm_cmfb.
-- The five open spec items were model_f0 (no model at that commit), bandpass_mc,
-  bandpass_at_q2_mc and q2_control_mc (the quads' gain mismatch) and offset_powerup_mc. They stand
-  on the pending list with their reasons.
+- ``signoff run signoff/iguana_biquad.toml`` ended SIGNOFF OPEN. 50 of 54 spec items were met,
+  and the three planted faults (the two CMFB faults on the drawn, faulty gm_cmfb and the
+  predistortion fault with unequal diode emitters) were caught.
+- model_f0 was met at every corner: the largest f0 error of the model against the transistors,
+  over x = 0.1 to 0.9 in both ranges at Q near 2, was 1.52 % at tt, 2.04 % at ss_hot, 1.75 % at
+  ss_cold and 1.65 % at ff_cold, with no retry. gm_law_zero read |x_zero| under 1.3e-5.
+- The four open spec items were bandpass_mc, bandpass_at_q2_mc and q2_control_mc (the quads' gain
+  mismatch) and offset_powerup_mc. They stand on the pending list with this run's figures by
+  sample.
 
-The run printed 1862 s of wall time on 8 cores, 62 s over the 30 minutes we aim at. By the times
-of its files, its slowest bench runs were offset sample 10 (717 s) and bandpass_tran (675 s)
-against their 30-minute limits. Swing took 425 to 450 s a corner (up to 476 s in the run of
-0854975), and its limit is now 20 minutes.
+The run printed 1788 s of wall time on 8 cores, 12 s under the 30 minutes we aim at. It printed
+a CPU time of 0 s, which is wrong: .ci/run piped the shell's ``times`` into awk, and in a pipe it
+runs in a subshell that has waited for nothing. .ci/run now writes ``times`` to a file first, so
+this run has no CPU figure. By the times of its files, its slowest bench runs were bandpass_tran
+(594 s) and offset sample 10 (563 s) against their 30-minute limits, then swing at 372 to 379 s a
+corner against 20 minutes. The model bench took 146 to 222 s a corner, and gm_cell 16 to 19 s.
 
 Against the schematic run of 7c44a31
 ------------------------------------
 
-The drawn core moved these figures against the schematic run of commit 7c44a31:
+The drawn core moved these figures against the schematic run of commit 7c44a31. The run of
+52547cd read the same figures as 86de3ef in every cell of this table.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit 86de3ef, with gm_cell and gm_cmfb from their extracted layouts (Magic's capacitance with the n-well junctions added by layout/extraction.py), every other block from its schematic; the status column is the one signoff prints, which names the schematic because five blocks of every bench stay schematic. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 52547cd, with gm_cell and gm_cmfb from their extracted layouts (Magic's capacitance with the n-well junctions added by layout/extraction.py), every other block from its schematic; the status column is the one signoff prints, which names the schematic because five blocks of every bench stay schematic. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 86de3ef, with gm_cell an
 | bandpass | bandpass.sel_db | >= 9 | dB | 13.48 | 13.54 | 13.47 | 13.39 | met on the schematic |
 | bandpass_mc | bandpass.sel_db | >= 9 | dB | 1.214 |  |  |  | missed on the schematic |
 | startup | startup.settle_us | <= 2 | us | 1.018 | 1.01 | 1.012 | 1.01 | met on the schematic |
-| model_f0 | model.f0_err_pct | <= 5 | % |  |  |  |  | not measured |
+| model_f0 | model.f0_err_pct | <= 5 | % | 1.52 | 2.04 | 1.75 | 1.65 | met on the schematic |
 | cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1323 | 0.2107 | 0.1249 | 0.1212 | met on the schematic (stretch) |
 | noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 160.1 | 147.9 | 152.1 | 166 | missed on the schematic (stretch) |
 | offset | offset.vos_mv | reported | mV | -30.05 to 31 |  |  |  | measured on the schematic (stretch) |
@@ -87,13 +87,15 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 86de3ef, with gm_cell an
 | retries_bandpass | bandpass.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_mc | bandpass.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
 | retries_fpole | fpole.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
+| retries_model | model.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
+| gm_law_zero | gm_cell.x_zero | >= -0.02 and <= 0.02 |  | 2.3e-06 | -1.234e-05 | -4.464e-06 | 5.699e-06 | met on the schematic |
 <!-- results end -->
 
 ### Drawn core
 
 <!-- core results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/gm_core.toml` on commit 86de3ef, with gm_cell and gm_cmfb from their extracted layouts, the blocks around them in the bench from their schematics.
+Run: `signoff run signoff/gm_core.toml` on commit 52547cd, with gm_cell and gm_cmfb from their extracted layouts, the blocks around them in the bench from their schematics.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
