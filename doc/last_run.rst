@@ -32,6 +32,19 @@ this run has no CPU figure. By the times of its files, its slowest bench runs we
 (594 s) and offset sample 10 (563 s) against their 30-minute limits, then swing at 372 to 379 s a
 corner against 20 minutes. The model bench took 146 to 222 s a corner, and gm_cell 16 to 19 s.
 
+Run of 72afedb
+--------------
+
+Commit 72afedb wrote the results above into the docs and mended the CPU count of .ci/run. Its
+clean-clone run (empty HOME, CI=true) exited 0 with the same verdicts: 425 tests passed, gm_core
+SIGNOFF PASS, iguana_biquad SIGNOFF OPEN on the same four mismatch rows, and its values.csv is
+identical to the run of 52547cd. It printed 2018 s of wall time, 218 s over the 30 minutes we aim
+at, and 13562 s of CPU time. On 8 cores that CPU time alone is 1695 s, so the whole check sits
+at the edge of the aim, and the spread between the two runs (1788 and 2018 s for the same work)
+decides which side it lands on. By the times of its files the benches took 12148 s in all, the
+offset bench 3495 s of it: in sample 10 the power-up straight at ratio 0.1 took 431 s of that
+sample's 691 s.
+
 Against the schematic run of 7c44a31
 ------------------------------------
 
