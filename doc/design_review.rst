@@ -36,8 +36,9 @@ First review
      - The F pole and the negative input conductance of the buffer leave too little damping to set
        Q = 2 at ratio 0.9 in the high range.
      - serious
-     - Gm22 is two repeated cells. A series lead resistor on C_fix (rppd 1 um x 7.5 um) cancels
-       part of the F-pole lag. The least damping of the Q cell follows the f0 tuning current
+     - Gm22 is two repeated cells. A series lead resistor on C_fix (rppd 1 um x 10 um in the
+       netlist since the F-pole work of R3.2; 7.5 um in the second review, R2.1) cancels part of
+       the F-pole lag. The least damping of the Q cell follows the f0 tuning current
        (second review, case 1). The F pole is now counted item by item and measured against the
        response peak (R3.2 below).
      - fpole (own row fpole_ratio); f0 and swing (Q searched to 2 at ratio 0.9 in the high range
@@ -46,7 +47,8 @@ First review
      - X2 carries far more parasitic capacitance than its budget, so f0(0.9) falls under 400 MHz
        at ss_hot.
      - serious
-     - One CMFB per node, and C_fix sized per node (8.2 um and 7.2 um squares for X1 and X2). The
+     - One CMFB per node, and C_fix sized per node: 7 um and 5.3 um squares for X1 and X2 in the
+       netlist since the smaller fixed capacitors of R3.2 (8.2 um and 7.2 um before). The
        itemized capacitance table per node is not written yet.
      - f0 (both ends of the high range, every corner)
    * - DR4
@@ -64,15 +66,20 @@ First review
    * - DR6
      - A 30 to 40 dB CMFB leaves X 30 to 90 mV off vref_x.
      - serious
-     - One CMFB per node with a slow integrating path. X1's loop has 64 to 70 dB of DC gain.
-       X2's has 45 to 57 dB, under the 60 dB aim, but its end error stays under 5 mV.
+     - One CMFB per node with a slow integrating path. In the run of 52547cd (extracted core,
+       cmfb bench, ratio 0.1 and 0.5, high range) X1's loop has 62.7 to 64.2 dB of DC gain and
+       X2's 43.6 to 50.0 dB at tt, ss_hot and ss_cold and 60.2 to 62.8 dB at ff_cold, under the
+       60 dB aim at three corners (listed open as x2_cmfb_dc_gain); the startup and cm_shift rows
+       hold.
      - startup (settle_us and the end error), tuning, cmfb (DC gain printed)
    * - DR7
      - A full-size +-Q cell, or a missing Q current, reaches the unstable side.
      - serious
-     - 100 uA from bias into the vc1 diode of the Q predistortion cancels iqn at the high-Q end,
-       and 0.22 I1 and 0.22 I2 from the f0 predistortion set the least damping. A missing iqp or
-       iqn lands on the damped side.
+     - In the netlist now (R3.3): the Q pins reach the Q diodes through a tenth-ratio shunt,
+       the f0 predistortion feeds them a common 1.19 (I1 + I2) and 0.13 (I1 - I2) of tracking,
+       and a cross-coupled pair scales the Q control with x. The second review's version (100 uA
+       from bias cancelling iqn at the high-Q end, 0.22 I1 and 0.22 I2 of tracking) is R2.1. A
+       missing iqp or iqn lands on the damped side.
      - q (signed Q at both ends of the control at 50 and 200 MHz); qends (both ends and each open
        Q pin at ratio 0.1 and 0.9 in both ranges, own row q_control_stable)
    * - DR8
@@ -153,7 +160,8 @@ Second review
        tracking part, 0.22 (I1 - I2) from the f0 predistortion, which follows the f0 current. The
        lead resistor was set at 7.5 um, because a longer one lowered the damping at 0.9 and a
        shorter one let 0.9 go unstable at ff_cold. The range does not enter, since the low range
-       stays far from the F pole.
+       stays far from the F pole. The F-pole work (R3.2) and the Q control of R3.3 later replaced
+       this: 10 um lead resistors, 0.13 (I1 - I2) of tracking and the cross-coupled gain pair.
      - qends (own row q_control_stable), q, f0 and swing (Q = 2 reached at ratio 0.1 and 0.9 in
        both ranges)
    * - R2.2

@@ -45,6 +45,19 @@ decides which side it lands on. By the times of its files the benches took 12148
 offset bench 3495 s of it: in sample 10 the power-up straight at ratio 0.1 took 431 s of that
 sample's 691 s.
 
+Run of 59ad163
+--------------
+
+Commit 59ad163 added the notes above and changed no source. Its clean-clone run (empty HOME,
+CI=true) exited 0 with the same verdicts: 425 tests passed, gm_core SIGNOFF PASS, iguana_biquad
+SIGNOFF OPEN on the same four mismatch rows and the three faults caught. doc/results.py, run on
+its build folder, wrote the README and datasheet tables byte for byte as they stand from the run
+of 52547cd. It printed 1688 s of wall time and 11198 s of CPU time. The log, stamped line by line
+outside .ci/run, splits the wall time into 24 s before sign-off (setup, tests, layout, model),
+17 s for gm_core, 1384 s for iguana_biquad's spec rows and 262 s for its three faults, whose
+runs use two jobs a fault. The three clean-clone runs of the same work printed 1788, 2018 and
+1688 s.
+
 Against the schematic run of 7c44a31
 ------------------------------------
 
