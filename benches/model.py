@@ -18,8 +18,7 @@ def main():
     context = bench.Context()
 
     # BLOCK PARAMETERS
-    parameters = blocks.measure(context)
-    parameters.update(model.wire_loads(context.top.read_text()))
+    parameters = model.corner_parameters(context)
     for name in sorted(parameters):
         print(f"parameter_{name} = {parameters[name]:.6g}")
 

@@ -28,15 +28,12 @@ def commit():
 def corner_model(corner):
     context = bench.Context(folder=bench.ROOT / "build" / "records" / corner, corner=corner,
                             extracted=True)
-    parameters = blocks.measure(context)
-    parameters.update(model.wire_loads(context.top.read_text()))
-    return context, model.ModelBiquad(context.folder / "model", parameters, context.temp,
-                                      context.vdd)
+    return context, model.ModelBiquad(context.folder / "model", model.corner_parameters(context),
+                                      context.temp, context.vdd)
 
 
 def at_q2(biquad, setting):
-    point, reached = qsearch.q_for(biquad, setting, tolerance=0.05, runs=15)
-    return point, reached
+    return qsearch.q_for(biquad, setting, tolerance=0.05, runs=15)
 
 
 def write_csv(name, header, rows):

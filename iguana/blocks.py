@@ -883,11 +883,12 @@ def offset_loop(context):
                            offset_loop_body(context))
     plot = _plots(plots, 1, "offset loop bench")[0]
     frequency = plot.scale.real
-    found = [shunt(frequency, drive_admittance(plot, tag)) for tag in ("a", "b")]
+    admittances = [drive_admittance(plot, tag) for tag in ("a", "b")]
+    found = [shunt(frequency, admittance) for admittance in admittances]
     capacitances = [capacitance for _, capacitance in found]
     spread = abs(capacitances[0] - capacitances[1]) / max(capacitances)
     _bound("offset loop instances against each other", spread, INSTANCE_AGREEMENT)
-    load = fit_sense_load(frequency, (drive_admittance(plot, "a") + drive_admittance(plot, "b")) / 2)
+    load = fit_sense_load(frequency, sum(admittances) / 2)
     (c1, r1), (c2, r2) = load.branches
     parameters = {"c_ofs": load.capacitance, "g_ofs": load.conductance, "c_ofs1": c1,
                   "r_ofs1": r1, "c_ofs2": c2, "r_ofs2": r2}

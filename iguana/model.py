@@ -4,7 +4,7 @@ import re
 from dataclasses import astuple
 from pathlib import Path
 
-from . import bench
+from . import bench, blocks
 from .qsearch import Point
 from .reading import read_biquad
 
@@ -46,6 +46,14 @@ def wire_loads(top):
             raise ModelError(f"{positive} and {negative} differ")
         loads[name] = found[positive]
     return loads
+
+
+def corner_parameters(context):
+    """Every parameter of the model at the context's corner: the block benches, then the wire
+    estimates on X from the context's copy of the top."""
+    parameters = blocks.measure(context)
+    parameters.update(wire_loads(context.top.read_text()))
+    return parameters
 
 
 def required(netlist=NETLIST):
