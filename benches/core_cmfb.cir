@@ -21,7 +21,7 @@ Erange range 0 vdd 0 0
 .include ../spice/capbank.spice
 
 * BIAS AND TUNING
-Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vcq1 vdd 0 bias
+Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vpb vcq1 vdd 0 bias
 Xpf itp itn vcf1 vcf2 vcq1 vcq2 eref vnh vdd 0 predist
 Xpq iqp iqn vcq1 vcq2 vdd vdd eref vnh vdd 0 predist
 
@@ -34,7 +34,7 @@ Ex2n x2n 0 vcm 0 1
 * gm12 and the X1 CMFB, with a double-injection probe between the CMFB output and the
 * controlled fold sources. The probe is 0 V and 0 A at DC, so the loop keeps its operating point.
 Xgm12 x2n x2p x1p x1n vcf1 vcf2 vcm1 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd 0 gm_cell
-Xcmfb1 x1p x1n vcm vcm1_drive ibias vdd 0 gm_cmfb
+Xcmfb1 x1p x1n vcm vcm1_drive vpb vdd 0 gm_cmfb
 Vprobe vcm1 vcm1_drive dc 0 ac 0
 Iprobe 0 vcm1_drive dc 0 ac 0
 
@@ -49,11 +49,11 @@ CWX1N x1n 0 10f
 * It trims the fixed fold sources of gm12 itself here, not those of the X2 cells. With X2 held,
 * nothing else sets the differential level of X1, and an offset loop with its integrator left
 * open stops the operating point at ss_hot. A common-mode signal at X1 does not move it.
-Xofs1 x1p x1n vof2p vof2n ibias vnh itp itn vdd 0 offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
+Xofs1 x1p x1n vof2p vof2n vpb vnh itp itn vdd 0 offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
 
 * GM21 CONTROLLED SOURCES
 * gm21 steers into the held X2, so its fold sources only need their levels
-Xcmfb2 x2p x2n vcm vcm2 ibias vdd 0 gm_cmfb
+Xcmfb2 x2p x2n vcm vcm2 vpb vdd 0 gm_cmfb
 
 .control
 set num_threads=1

@@ -25,37 +25,49 @@ HD3_PERIODS = 5
 # POWER-UP RUNS
 # The high range at x = 0.9 with the Q control at its low-Q end unbalances the steering quads
 # and the damping cells the most. The low range is powered up once more because its range pin
-# rises with the supply.
+# rises with the supply. The late orders run again at x = 0.1, where gm12 and gm21 are weakest
+# and pull X1 back slowest.
 STRESS_SETTING = bench.Setting(ratio=0.9, q_control=1.0, low_range=False)
+WEAK_SETTING = bench.Setting(ratio=0.1, q_control=0.0, low_range=False)
 RAMP = 1e-6
 STEP = 2e-9
 RERUN_STEP = 0.5e-9
 LATE_AT = 3e-6
+# Every current pin carries the capacitance of a real source and its pad, and every sink its
+# output resistance. An open pin charges through its diode for microseconds after the ramp.
+PIN_CAPACITANCE = 0.5e-12
+SINK_RESISTANCE = 10e6
 # With the tuning pins open the f0 predistortion diodes carry only their 3.3 uA hold current. At
 # ff_cold both common modes then rise 0.4 V in about 15 ns at 0.51 us of the ramp, the default
 # trtol of 7 lets the 2 ns steps jump that edge, and Newton fails at xpf.xd1. trtol = 1 makes
 # the step follow the edge. The other orders run at trtol = 3: with the default the late bias
 # orders stalled at the same diode in the bias edge at tt and ss_cold (3.03 and 3.18 us), and at
 # trtol = 1 they spend 0.1 ps steps on that edge (47 s against 19 s at trtol = 3, ss_cold).
-ORDERS = {                    # low range, late sources, their edge, stop time, trtol
-    "order_all_on": (False, (), 0, 3e-6, 3),
-    "order_all_on_low": (True, (), 0, 3e-6, 3),
-    "order_late_tune": (False, ("Itp", "Itn"), 10e-9, 5e-6, 1),
-    "order_late_tune_slow": (False, ("Itp", "Itn"), 1e-6, 5.5e-6, 1),
-    "order_late_bias": (False, ("Iib",), 10e-9, 5e-6, 3),
-    "order_late_bias_slow": (False, ("Iib",), 1e-6, 5.5e-6, 3),
+TUNE = ("Itp", "Itn")
+BIAS = ("Iib",)
+ORDERS = {                    # setting, late sources, their edge, stop time, trtol
+    "order_all_on": (STRESS_SETTING, (), 0, 3e-6, 3),
+    "order_all_on_low": (dataclasses.replace(STRESS_SETTING, low_range=True), (), 0, 3e-6, 3),
+    "order_late_tune": (STRESS_SETTING, TUNE, 10e-9, 5e-6, 1),
+    "order_late_tune_slow": (STRESS_SETTING, TUNE, 1e-6, 5.5e-6, 1),
+    "order_late_bias": (STRESS_SETTING, BIAS, 10e-9, 5e-6, 3),
+    "order_late_bias_slow": (STRESS_SETTING, BIAS, 1e-6, 5.5e-6, 3),
+    "order_late_tune_r01": (WEAK_SETTING, TUNE, 10e-9, 5e-6, 1),
+    "order_late_tune_slow_r01": (WEAK_SETTING, TUNE, 1e-6, 5.5e-6, 1),
+    "order_late_bias_r01": (WEAK_SETTING, BIAS, 10e-9, 5e-6, 3),
+    "order_late_bias_slow_r01": (WEAK_SETTING, BIAS, 1e-6, 5.5e-6, 3),
 }
 
 INSTANCE = bench.dut().splitlines()[0]
 
 
 # POWER-UP
-def power_up(context, devices, label, low_range, late, edge, stop, trtol):
+def power_up(context, devices, label, setting, late, edge, stop, trtol):
     """Peaks of one power-up order, and whether it had to be run again at the finer step."""
-    setting = dataclasses.replace(STRESS_SETTING, low_range=low_range)
     pins = bench.pins(setting, ramp=RAMP)
     if late:
         pins = swing.switch_late(pins, late, LATE_AT, edge)
+    pins += "\n" + swing.source_loads(pins, late, LATE_AT, edge, PIN_CAPACITANCE, SINK_RESISTANCE)
     for step, name in ((STEP, label), (RERUN_STEP, f"{label}_rerun")):
         body = "\n".join([pins, bench.dut(), bench.input_source(), f".option trtol={trtol}",
                           stress.save_cards(devices),

@@ -175,15 +175,23 @@ startup_range_open and startup_range_close cover both edges.
 Power-up
 --------
 
-The supply-ramp runs of the swing bench cover six orders:
+The supply-ramp runs of the swing bench load every current pin with 0.5 pF to ground, and give
+each sink 10 Mohm of output resistance while it is on. They cover ten orders:
 
-- every current present from the start, in the high and in the low range
-- the tuning currents arriving 2 us after the ramp, with a 10 ns and a 1 us edge
-- ibias arriving 2 us after the ramp, with a 10 ns and a 1 us edge
+- every current present from the start, in the high and in the low range (x = 0.9, u = +1)
+- the tuning currents arriving 2 us after the ramp, with a 10 ns and a 1 us edge, at x = 0.9,
+  u = +1 and at x = 0.1, u = 0
+- ibias arriving 2 us after the ramp, with the same edges and settings
 
-While the tuning currents are missing, the offset loops are switched off and a hold current keeps
-the predistortion outputs equal, so X1 and X2 rest balanced. Orders with late Q currents or a late
-range pin are not simulated.
+While the tuning pins carry less than a fifth of their current, the offset loops are switched off
+with their integrators held at the reference, and a hold current keeps the predistortion outputs
+equal, so X1 and X2 rest balanced. The hv PMOS tails of the CMFBs, the offset loops and the buffer
+take their gate from an internal diode fed from the bias block, not from the ibias pin. Orders
+with late Q currents or a late range pin are not simulated.
+
+A pin capacitance above 0.5 pF is not supported. With 2 pF on a late ibias pin, the late-ibias
+deck at x = 0.1 and ss_cold, run once outside the sign-off on the extracted core, put 1.78 V on an
+lv device of Gm12 (design failure note on late currents and pin capacitance).
 
 Results
 -------

@@ -26,7 +26,7 @@ First review
      - hv NMOS cascode (XMC34) holds the joined M3/M4 drain at E, with its gate from a replica on
        E_ref. All four drains join into one lv PMOS mirror input. A 1 uA bleed holds the joined
        drain down while the inputs are still off in the ramp.
-     - swing (vlv_max_v over every lv device, six power-up orders); cmfb (the X1 loop, which
+     - swing (vlv_max_v over every lv device, ten power-up orders); cmfb (the X1 loop, which
        depends on the residual common-mode gain of the cells); gm_cell, the block bench of one
        extracted cell, prints the cell's common-mode over differential transconductance at x = 0.5
        (cm_ratio_10mhz_db, cm_ratio_db at 200 MHz). In its ``signoff sim`` runs of commit a72cb94
@@ -62,7 +62,7 @@ First review
      - serious
      - The diodes sit on E_ref and are fed from above, and vcas_p is made from E_ref through a
        fixed 20 k drop, so F - E is fixed.
-     - swing (vce_max_v over every npn, six power-up orders)
+     - swing (vce_max_v over every npn, ten power-up orders)
    * - DR6
      - A 30 to 40 dB CMFB leaves X 30 to 90 mV off vref_x.
      - serious
@@ -173,7 +173,8 @@ Second review
        runs found two further faults, now fixed: vpl collapsed while the shared vpc line lagged,
        so the vpl master has a local cascode level, and vcas_p floated high, so it has a weak
        pull-down.
-     - swing (order_late_tune, order_late_tune_slow, order_late_bias, order_late_bias_slow)
+     - swing (order_late_tune, order_late_tune_slow, order_late_bias, order_late_bias_slow, and
+       the same at x = 0.1 with the suffix _r01)
 
 Review of the first cut
 -----------------------
@@ -405,4 +406,9 @@ on the merged layouts unless a row names the whole run of the README table.
      - Bench core_cmfb: gm12 closed by its gm_cmfb, the capacitor bank and the next cell's input
        on X1, X2 held at vcm, double injection at vcm1, both ranges at ratio 0.5.
      - gm_core (core_cmfb_pm)
-
+   * - L8
+     - A late tuning current or ibias with 0.5 pF per pin put 1.63 V on a gm12 lv cascode
+       (x = 0.1, ff_cold).
+     - serious
+     - Offset loops held off below a fifth of the tuning current, and vpb from an internal diode.
+     - swing

@@ -644,7 +644,7 @@ def cell_body(context):
         "Vb1 vcf1 vb1 dc 0",
         "Vb2 vcf2 vb2 dc 0",
         "Xcell inp inn outp outn vb1 vb2 vcmfb vpl vpl vpl vpc vcasp vcasn vnb vnc vdd 0 gm_cell",
-        "Xcmfb outp outn vcm vcmfb ibias vdd 0 gm_cmfb",
+        "Xcmfb outp outn vcm vcmfb vpb vdd 0 gm_cmfb",
         differential_drive("inp", "inn", "c"),
         "* OUTPUTS",
         "* 1 uF holds each output at AC ground and leaves its DC level to the CMFB",
@@ -840,7 +840,7 @@ def predist(context):
 # GM_CMFB
 def cmfb_body(context):
     return "\n".join([surroundings(context),
-                      "Xcmfb xp xn vcm vcmfb ibias vdd 0 gm_cmfb",
+                      "Xcmfb xp xn vcm vcmfb vpb vdd 0 gm_cmfb",
                       differential_drive("xp", "xn", "m"),
                       bench.control("op", sweep(), "write %RAW% i(vdm) i(edm)")])
 
@@ -899,7 +899,7 @@ def offset_loop(context):
 def buffer_body(context):
     return "\n".join([
         surroundings(context),
-        "Xbuf bip bin bop bon ibias vdd 0 buffer",
+        "Xbuf bip bin bop bon vpb vdd 0 buffer",
         f"Clop bop 0 {LOAD:.6g}",
         f"Clon bon 0 {LOAD:.6g}",
         differential_drive("bip", "bin", "b"),

@@ -93,3 +93,31 @@ def switch_late(lines, names, at, edge):
     if missing:
         raise SwingError(f"no source {', '.join(sorted(missing))} among the pins")
     return "\n".join(result)
+
+
+def source_loads(lines, late, at, edge, capacitance, resistance):
+    """Pin capacitance and sink output resistance for every current source among `lines`.
+
+    A sink in `late` leaves its pin open until `at`, so its output resistance comes on with its
+    current, over `edge`; every other sink has it from the start.
+    """
+    wanted = {name.lower() for name in late}
+    cards, found = [], set()
+    for line in lines.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("i"):
+            continue
+        if len(words) < 4:
+            raise SwingError(f"current source with no value: {line!r}")
+        name, pin = words[0][1:], words[1]
+        cards.append(f"C{name}_pin {pin} 0 {capacitance:.6g}")
+        if words[0].lower() in wanted:
+            found.add(words[0].lower())
+            cards.append(f"V{name}_on {name}_on 0 pwl(0 0 {at:.6g} 0 {at + edge:.6g} 1)")
+            cards.append(f"B{name}_out {pin} 0 i=v({pin})*v({name}_on)/{resistance:.6g}")
+        else:
+            cards.append(f"R{name}_out {pin} 0 {resistance:.6g}")
+    missing = wanted - found
+    if missing:
+        raise SwingError(f"no source {', '.join(sorted(missing))} among the pins")
+    return "\n".join(cards)

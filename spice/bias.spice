@@ -1,5 +1,5 @@
 * bias: every reference from the ibias pin, ground-referred levels for the signal path
-.subckt bias ibias vrefx eref vcasn vcasp vpl vpc vnb vnc vnh qoff vdd vss
+.subckt bias ibias vrefx eref vcasn vcasp vpl vpc vnb vnc vnh vpb qoff vdd vss
 
 * PIN DIODE
 * the bench sinks 50 uA from the pin; every hv PMOS copy has L = 1 um for 1 % ratio error without cascodes
@@ -8,6 +8,13 @@ XP0 ibias ibias vdd vdd sg13_hv_pmos w=16u l=1u ng=2
 * HV NMOS MASTER
 XP1 vnh ibias vdd vdd sg13_hv_pmos w=8u l=1u                  ; 25 uA
 XNH0 vnh vnh vss vss sg13_hv_nmos w=2u l=1u
+
+* VPB LINE
+* The tails of both CMFBs, both offset loops and the buffer sources hang on a diode fed from vnh
+* rather than on the pin node, so with a late ibias they cannot lead the sink lines. Ahead of the
+* sinks the CMFBs push X1 past the lv limit.
+XNPB vpb vnh vss vss sg13_hv_nmos w=2u l=1u                   ; 25 uA
+XPB vpb vpb vdd vdd sg13_hv_pmos w=8u l=1u                    ; density of the pin diode
 
 * LV PMOS MASTER
 * high-swing diode at the density of the cell sources, 12.5 uA/um

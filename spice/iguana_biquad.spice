@@ -2,7 +2,7 @@
 .subckt iguana_biquad inp inn outp outn vcm ibias itp itn iqp iqn range vdd vss
 
 * BIAS AND TUNING
-Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vcq1 vdd vss bias
+Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vpb vcq1 vdd vss bias
 Xpf itp itn vcf1 vcf2 vcq1 vcq2 eref vnh vdd vss predist
 Xpq iqp iqn vcq1 vcq2 vdd vdd eref vnh vdd vss predist
 
@@ -17,22 +17,22 @@ Xgm22a x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vd
 Xgm22b x2p x2n x2p x2n vcq1 vcq2 vcm2 vof2p vof2n vpl vpc vcasp vcasn vnb vnc vdd vss gm_cell
 
 * COMMON-MODE LOOPS
-Xcmfb1 x1p x1n vcm vcm1 ibias vdd vss gm_cmfb
-Xcmfb2 x2p x2n vcm vcm2 ibias vdd vss gm_cmfb
+Xcmfb1 x1p x1n vcm vcm1 vpb vdd vss gm_cmfb
+Xcmfb2 x2p x2n vcm vcm2 vpb vdd vss gm_cmfb
 
 * OFFSET LOOPS
 * X1 carries the offset current on X2 over Gm21 and X2 the one on X1 over Gm12, both large at low
 * ratio. Each loop senses one node and trims the fixed fold sources on the other. The X2 loop
 * senses across, because gm12 has crossed inputs.
-Xofs1 x1p x1n vof2p vof2n ibias vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
-Xofs2 x2n x2p vof1p vof1n ibias vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=30u
+Xofs1 x1p x1n vof2p vof2n vpb vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=36u
+Xofs2 x2n x2p vof1p vof1n vpb vnh itp itn vdd vss offset_loop wsense=0.64u lsense=1u wtail=2.4u wfix=0.24u lab=4u cint=30u
 
 * CAPACITORS
 Xcb1 x1p x1n range vdd vss capbank cfix=7u csw=16.4u rlead=10u
 Xcb2 x2p x2n range vdd vss capbank cfix=5.3u csw=16.4u rlead=10u
 
 * OUTPUT
-Xbuf x2p x2n outp outn ibias vdd vss buffer
+Xbuf x2p x2n outp outn vpb vdd vss buffer
 
 * ESTIMATED WIRE LOADS
 * 0.1 fF/um for Metal2 and Metal3 lines with their neighbours, lengths from a floorplan of the five
@@ -53,7 +53,7 @@ CWPL vpl vss 25f
 CWNB vnb vss 25f
 CWNC vnc vss 25f
 CWREF vcm vss 25f                 ; 250 um, both CMFBs and the input
-CWIB ibias vss 25f                ; 250 um, both CMFBs and the buffer
+CWPB vpb vss 25f                  ; 250 um, both CMFBs, both offset loops and the buffer
 CWER eref vss 5f                  ; 50 um, both predistortion pairs
 CWNH vnh vss 5f
 .ends iguana_biquad

@@ -63,9 +63,20 @@ XSB tb vnt vss vss sg13_hv_nmos w=8u l=1u
 * predistortion's pin diodes see it, so they turn the tails off while the tuning current is
 * missing and sit in triode under the tails once it is there. The tails' current still follows
 * vnh, as the bias comes up.
+* XNK holds vnt at ground until the pins carry a fifth of their current. An open pin with the
+* capacitance of its source charges through its diode for microseconds after the ramp (1.7 uA for
+* 0.5 pF in a 1 us ramp), and a quarter of that charge current turns the tails partly on.
 XTP vnt itp vdd vdd sg13_hv_pmos w=2u l=1u                    ; I1 / 4
 XTN vnt itn vdd vdd sg13_hv_pmos w=2u l=1u                    ; I2 / 4
-XNT vnt vnt vss vss sg13_hv_nmos w=2u l=1u                    ; 25 uA, as vnh's master
+XNT vnt vnt vss vss sg13_hv_nmos w=1.6u l=1u                  ; 20 uA at the density of vnh's master
+XNK vnt vnh vss vss sg13_hv_nmos w=0.4u l=1u                  ; 5 uA threshold
+
+* INTEGRATOR HOLD
+* Shorts the integrating cap while vnt is down, so the integrator cannot wind up on its own offset
+* with the loop open and starts from rf, with no trim, when the tuning current arrives.
+XHU hd vss vdd vdd sg13_hv_pmos w=0.3u l=20u                  ; about 1 uA, on from the ramp
+XHD hd vnt vss vss sg13_hv_nmos w=1u l=1u
+XHS ci hd rf vss sg13_hv_nmos w=0.3u l=0.45u
 
 * FOLD SOURCE GATES
 * Each diode matches one fold source, and with the fixed sink and one tail it sets the 33 uA that

@@ -430,7 +430,7 @@ def test_every_deck_runs_single_threaded():
 def test_predist_deck_reads_the_q_feeds_apart():
     body = blocks.predist_body(SimpleNamespace(top=TOP))
     assert "Xpf itp itn vcf1 vcf2 fq1 fq2 eref" in body
-    assert "Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh qoff vdd 0 bias" in body
+    assert "Xbias ibias vcm eref vcasn vcasp vpl vpc vnb vnc vnh vpb qoff vdd 0 bias" in body
     assert body.count(" op\n") + body.count("\nop\n") == len(blocks.predist_settings())
 
 

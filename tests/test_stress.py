@@ -193,3 +193,20 @@ def test_late_source_must_exist_and_be_plain():
         swing.switch_late(PINS, ["Iqp"], 3e-6, 10e-9)
     with pytest.raises(swing.SwingError, match="plain DC"):
         swing.switch_late(PINS, ["Vdd"], 3e-6, 10e-9)
+
+
+def test_pin_loads_follow_the_late_sources():
+    pins = swing.switch_late(PINS, ["Itp", "Itn"], 3e-6, 10e-9)
+    lines = swing.source_loads(pins, ["Itp", "Itn"], 3e-6, 10e-9, 0.5e-12, 10e6).splitlines()
+    assert lines[0] == "Cib_pin ibias 0 5e-13"
+    assert lines[1] == "Rib_out ibias 0 1e+07"
+    assert lines[2] == "Ctp_pin itp 0 5e-13"
+    assert lines[3] == "Vtp_on tp_on 0 pwl(0 0 3e-06 0 3.01e-06 1)"
+    assert lines[4] == "Btp_out itp 0 i=v(itp)*v(tp_on)/1e+07"
+    assert lines[7] == "Btn_out itn 0 i=v(itn)*v(tn_on)/1e+07"
+    assert len(lines) == 8
+
+
+def test_pin_loads_need_their_late_source():
+    with pytest.raises(swing.SwingError, match="iqp"):
+        swing.source_loads(PINS, ["Iqp"], 3e-6, 10e-9, 0.5e-12, 10e6)
