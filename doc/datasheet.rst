@@ -133,8 +133,9 @@ The Q control is u = (Iqp - Iqn) / (Iqp + Iqn). u = -1 gives the highest Q and u
 - A cross-coupled npn pair on the Q diodes, with a tail of 0.48 (I1 - I2), gives the Q control a
   gain of 1.07 at x = 0.1 and about 2.5 at x = 0.9. The control then grows with x like the Gm it
   has to damp, and one control range covers both tuning ends.
-- A missing iqp or iqn lands on the damped side. The qends bench checks both ends of the control
-  and each open Q pin at both tuning ends of each range.
+- A missing iqp or iqn leaves the pole pair stable. A missing iqn lowers Q and a missing iqp
+  raises it above its value at u = 0. The qends bench checks both ends of the control and each
+  open Q pin at both tuning ends of each range.
 
 The rows q2_control and q2_control_bandpass give the largest control needed for Q = 2, and the
 rows q50_low to q200_high give the Q range at 50 and 200 MHz.
@@ -175,13 +176,20 @@ startup_range_open and startup_range_close cover both edges.
 Power-up
 --------
 
-The supply-ramp runs of the swing bench load every current pin with 0.5 pF to ground, and give
-each sink 10 Mohm of output resistance while it is on. They cover ten orders:
+The supply ramps from 0 V to its full value in 1 us in the swing bench's power-up runs. A much
+faster ramp, of some tens of nanoseconds, drives the VCE of the quads over 1.5 V and is not
+supported. The runs load every current pin with 0.5 pF to ground, and give each sink 10 Mohm of
+output resistance while it is on. They cover ten orders:
 
 - every current present from the start, in the high and in the low range (x = 0.9, u = +1)
 - the tuning currents arriving 2 us after the ramp, with a 10 ns and a 1 us edge, at x = 0.9,
   u = +1 and at x = 0.1, u = 0
 - ibias arriving 2 us after the ramp, with the same edges and settings
+
+Until a late current arrives, its pin is open and its source draws no current. A source that
+leaks while off, for example through 10 Mohm to ground, is not among the orders. The four late
+orders at x = 0.1 with such a source, run once at each corner outside the sign-off on the
+extracted core, peaked at 1.227 V on an lv device (ss_hot), as with an open pin.
 
 While the tuning pins carry less than a fifth of their current, the offset loops are switched off
 with their integrators held at the reference, and a hold current keeps the predistortion outputs
@@ -1024,10 +1032,10 @@ Known limits
   mismatch).
 - In that run 6 of the 72 mismatch points at x = 0.1 (samples 2, 10, 11 and 12) gave Q < 0 at
   the end of the Q control, and sample 10 at x = 0.1, high range, has a right-half-plane pole
-  pair at u = +1: some dice oscillate at the low tuning end. The bandpass bench still printed a
-  selectivity for those points, read off the response peak. The Q-control span that holds on
-  every die has not been worked out, and the stability row q_control_stable runs without
-  mismatch only.
+  pair at u = +1. Some dice oscillate, at x = 0.1 at either end of the Q control and at x = 0.9
+  at its high-Q end (u = -1). The bandpass bench still printed a selectivity for those points,
+  read off the response peak. The Q-control span that holds on every die has not been worked
+  out, and the stability row q_control_stable runs without mismatch only.
 - A power-up made straight at x = 0.1 ends 0.27 to 1.10 V off the operating point in 8 of 16
   mismatch samples, because the offset loops relax while Gm12 and Gm21 steer less than the
   offset currents (offset_powerup_mc). At x = 0.9, 4 samples are 10.7 to 15.4 mV off at the end

@@ -79,7 +79,8 @@ First review
        the f0 predistortion feeds them a common 1.19 (I1 + I2) and 0.13 (I1 - I2) of tracking,
        and a cross-coupled pair scales the Q control with x. The second review's version (100 uA
        from bias cancelling iqn at the high-Q end, 0.22 I1 and 0.22 I2 of tracking) is R2.1. A
-       missing iqp or iqn lands on the damped side.
+       missing iqp or iqn leaves the pole pair stable. A missing iqn lowers Q and a missing iqp
+       raises it above its value at u = 0.
      - q (signed Q at both ends of the control at 50 and 200 MHz); qends (both ends and each open
        Q pin at ratio 0.1 and 0.9 in both ranges, own row q_control_stable)
    * - DR8

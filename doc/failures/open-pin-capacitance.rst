@@ -85,9 +85,9 @@ until the currents arrive. signoff sim of the swing bench gave vlv_peak 1.096 V 
 Outside the bench
 -----------------
 
-- A late sink that draws current through 10 Mohm to ground while it is off, in the late-tuning
-  order at x = 0.1 at the four corners and the late-ibias order at x = 0.1 at tt and ss_hot,
-  peaked at 1.227 V (ss_hot), as with an open pin.
+- A late sink that draws current through 10 Mohm to ground while it is off, in the four late
+  orders at x = 0.1 at the four corners, peaked at 1.227 V (ss_hot, in the ramp), as with an
+  open pin.
 - With 2 pF in place of 0.5 pF, the late-ibias order at x = 0.1 reached 1.78 V and a VCE of
   1.505 V at ss_cold. The open ibias pin charges through its own diode as the tuning pins do, and
   the bias block runs partly before the current arrives. X1 already stood at 1.35 V at 3 us.
