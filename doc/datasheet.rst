@@ -100,7 +100,7 @@ quad bases on each predistortion diode cost about 2 % of x at 0.9. This is not c
 is counted in the f0 margins.
 
 The drawn parts follow the two laws with different slopes. The gm_cell bench of the run of
-52547cd (extracted cell) fits the quad's steering with nq = 1.24 to 1.40 in place of 1 and the
+4fa193b (extracted cell) fits the quad's steering with nq = 1.24 to 1.40 in place of 1 and the
 diodes' logarithm with n_pd = 1.06 to 1.08, over the four corners. Gm then follows
 Gm_max tanh((n_pd / nq) artanh x): at tt, Gm / x is 0.285 mS at x = 0.1 and 0.313 mS at x = 0.9,
 so Gm is linear in x within about 10 % of its slope. The quad's Gm against its own vc1 - vc2
@@ -224,7 +224,7 @@ the same run with the status that signoff gives each row.
 
 .. written by doc/results.py from the run's spec/values.csv
 
-Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
+Run: ``signoff run signoff/iguana_biquad.toml`` on commit 4fa193b.
 
 .. list-table::
    :header-rows: 1
@@ -241,214 +241,214 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - f0_low_min
      - <= 25
      - MHz
-     - 14.63
+     - 14.64
      - 11.3
-     - 12.88
-     - 17.46
-     - 30.2
+     - 12.89
+     - 17.5
+     - 30.0
      - extracted core
    * - f0_low_max
      - >= 100
      - MHz
-     - 149.3
-     - 115.4
-     - 135.5
-     - 178.5
-     - 15.4
+     - 149.6
+     - 115.5
+     - 135.6
+     - 179.2
+     - 15.5
      - extracted core
    * - f0_high_min
      - <= 90
      - MHz
-     - 45.7
+     - 45.75
      - 35.96
-     - 41.6
-     - 52.84
-     - 41.3
+     - 41.61
+     - 52.96
+     - 41.2
      - extracted core
    * - f0_high_max
      - >= 400
      - MHz
-     - 534.4
-     - 418.3
-     - 515.1
-     - 612.6
-     - 4.6
+     - 536
+     - 418.7
+     - 516
+     - 616
+     - 4.7
      - extracted core
    * - q50_low
      - <= 1.5
      -
-     - 0.8304
-     - 0.9375
-     - 0.8984
-     - 0.7474
+     - 0.8292
+     - 0.9368
+     - 0.8977
+     - 0.7455
      - 37.5
      - extracted core
    * - q50_high
      - >= 3
      -
-     - 5.279
-     - 4.573
-     - 5.295
-     - 5.625
-     - 52.4
+     - 5.29
+     - 4.575
+     - 5.298
+     - 5.652
+     - 52.5
      - extracted core
    * - q200_low
      - <= 1.5
      -
-     - 0.9572
-     - 1.053
-     - 0.9759
-     - 0.9192
-     - 29.8
+     - 0.9546
+     - 1.051
+     - 0.9744
+     - 0.9156
+     - 29.9
      - extracted core
    * - q200_high
      - >= 3
      -
-     - 3.869
-     - 4.019
-     - 3.746
-     - 4.2
-     - 24.9
+     - 3.853
+     - 4.006
+     - 3.734
+     - 4.179
+     - 24.5
      - extracted core
    * - hd3_low_r01
      - <= -40
      - dBc
-     - -71.69
-     - -73.62
-     - -70.31
-     - -71.11
-     - 75.8
+     - -71.61
+     - -73.77
+     - -70.44
+     - -70.89
+     - 76.1
      - extracted core
    * - hd3_low_r09
      - <= -40
      - dBc
-     - -75.62
-     - -77.13
-     - -73.08
-     - -78
-     - 82.7
+     - -75.61
+     - -77.53
+     - -73.27
+     - -77.83
+     - 83.2
      - extracted core
    * - hd3_high_r01
      - <= -40
      - dBc
-     - -70.28
-     - -70.56
-     - -67.57
-     - -70.95
-     - 68.9
+     - -70.24
+     - -70.53
+     - -67.63
+     - -70.74
+     - 69.1
      - extracted core
    * - hd3_high_r09
      - <= -40
      - dBc
-     - -64.49
-     - -71.41
-     - -66.15
-     - -61.69
-     - 54.2
+     - -64.47
+     - -71.19
+     - -66.05
+     - -61.74
+     - 54.4
      - extracted core
    * - vce_peak
      - <= 1.5
      - V
-     - 1.301
-     - 1.359
-     - 1.225
-     - 1.29
-     - 9.4
+     - 1.308
+     - 1.371
+     - 1.235
+     - 1.288
+     - 8.6
      - extracted core
    * - vlv_peak
      - <= 1.32
      - V
-     - 1.073
-     - 1.223
-     - 1.155
-     - 1.094
-     - 7.3
+     - 1.096
+     - 1.234
+     - 1.188
+     - 1.143
+     - 6.5
      - extracted core
    * - cmfb_pm
      - >= 55
      - deg
-     - 77.56
-     - 74.09
-     - 83.5
-     - 70.45
-     - 28.1
+     - 78.65
+     - 74.56
+     - 83.91
+     - 72.78
+     - 32.3
      - extracted core
    * - power
      - <= 22
      - mW
-     - 20.3
+     - 20.66
      -
      -
      -
-     - 7.7
+     - 6.1
      - extracted core
    * - bandpass_tt
      - >= 9
      - dB
-     - 13.76
+     - 13.79
      -
      -
      -
-     - 52.9
+     - 53.2
      - extracted core
    * - bandpass
      - >= 9
      - dB
-     - 13.48
-     - 13.54
-     - 13.47
-     - 13.39
-     - 48.8
+     - 13.53
+     - 13.57
+     - 13.5
+     - 13.45
+     - 49.4
      - extracted core
    * - bandpass_mc
      - >= 9
      - dB
-     - 1.214
+     - 4.38
      -
      -
      -
-     - -86.5
+     - -51.3
      - extracted core
    * - startup
      - <= 2
      - us
-     - 1.018
-     - 1.01
+     - 1.013
+     - 0.9821
      - 1.012
-     - 1.01
-     - 49.1
+     - 0.8441
+     - 49.4
      - extracted core
    * - model_f0
      - <= 5
      - %
-     - 1.52
-     - 2.04
-     - 1.75
-     - 1.65
-     - 59.2
+     - 1.7
+     - 2.02
+     - 1.83
+     - 1.84
+     - 59.6
      - model against extracted core
    * - cm_shift
      - <= 25 (stretch)
      - mV
-     - 0.1323
+     - 0.1349
      - 0.2107
-     - 0.1249
-     - 0.1212
+     - 0.1189
+     - 0.1241
      - 99.2
      - extracted core
    * - noise_in
      - <= 15 (stretch)
      - nV/rtHz
-     - 160.1
-     - 147.9
-     - 152.1
-     - 166
-     - -1006.7
+     - 160.4
+     - 148
+     - 152.3
+     - 168.2
+     - -1021.3
      - extracted core
    * - offset
      - reported (stretch)
      - mV
-     - -30.05 to 31
+     - -24.41 to 20.79
      -
      -
      -
@@ -457,74 +457,74 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - q_control_stable
      - >= 0.02
      -
-     - 0.07633
-     - 0.1217
-     - 0.07133
-     - 0.09176
-     - 256.6
+     - 0.07516
+     - 0.1213
+     - 0.07106
+     - 0.0897
+     - 255.3
      - extracted core
    * - f0_at_q2
      - >= 1.9 and <= 2.1
      -
-     - 2.041
-     - 2.04
-     - 1.992
+     - 2.039
+     - 2.039
      - 2.05
+     - 2.048
      - 2.4
      - extracted core
    * - q2_control
      - <= 0.8
      -
-     - 0.7536
-     - 0.7846
-     - 0.7372
-     - 0.7678
-     - 1.9
+     - 0.7527
+     - 0.7842
+     - 0.7369
+     - 0.7663
+     - 2.0
      - extracted core
    * - q_f0_target
      - <= 1
      - %
-     - 0.268
-     - 0.23
-     - 0.0787
-     - 0.194
-     - 73.2
+     - 0.272
+     - 0.231
+     - 0.0793
+     - 0.206
+     - 72.8
      - extracted core
    * - hd3_at_q2
      - >= 1.9 and <= 2.1
      -
      - 2.002
-     - 2.047
-     - 1.973
-     - 1.963
-     - 2.5
+     - 2.041
+     - 1.972
+     - 1.962
+     - 2.8
      - extracted core
    * - bandpass_tran_at_q2
      - >= 1.9 and <= 2.1
      -
-     - 1.954
+     - 1.956
      -
      -
      -
-     - 2.8
+     - 2.9
      - extracted core
    * - noise_at_q2
      - >= 1.9 and <= 2.1 (stretch)
      -
+     - 1.967
      - 1.965
-     - 1.964
-     - 1.97
-     - 1.97
+     - 1.972
+     - 1.973
      - 3.4
      - extracted core
    * - noise_f0_target
      - <= 2 (stretch)
      - %
-     - 0.117
-     - 0.0608
-     - 0.312
-     - 0.0895
-     - 84.4
+     - 0.126
+     - 0.0563
+     - 0.32
+     - 1.28
+     - 36.0
      - extracted core
    * - startup_range_open
      - <= 2
@@ -628,29 +628,29 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - fpole_ratio
      - >= 3.5
      -
-     - 7.244
-     - 7.518
-     - 7.248
-     - 7.074
-     - 102.1
+     - 7.219
+     - 7.51
+     - 7.237
+     - 7.032
+     - 100.9
      - extracted core
    * - offset_loop_pm
      - >= 55
      - deg
-     - 83.23
-     - 83.68
-     - 85.89
-     - 80.58
-     - 46.5
+     - 83.25
+     - 83.66
+     - 85.85
+     - 80.69
+     - 46.7
      - extracted core
    * - offset_loop_crossover
      - >= 10
      -
-     - 24.51
-     - 24.21
-     - 34.06
-     - 20.59
-     - 105.9
+     - 24.39
+     - 24.16
+     - 34.19
+     - 20.48
+     - 104.8
      - extracted core
    * - retries_offset_loop
      - <= 0
@@ -664,11 +664,11 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - vlv_offset_mc
      - <= 1.32
      - V
-     - 0.9512
+     - 0.9236
      -
      -
      -
-     - 27.9
+     - 30.0
      - extracted core
    * - offset_powerup_mc
      - >= 1
@@ -682,7 +682,7 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - offset_max_abs
      - reported (stretch)
      - mV
-     - 106.3
+     - 16.33
      -
      -
      -
@@ -700,29 +700,29 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
    * - bandpass_at_q2
      - >= 1.8 and <= 2.2
      -
-     - 1.954
-     - 2.04
-     - 2.051
+     - 1.956
+     - 2.039
      - 2.05
+     - 2.048
      - 6.8
      - extracted core
    * - bandpass_at_q2_mc
      - >= 1.8 and <= 2.2
      -
-     - -12.57
+     - -25.59
      -
      -
      -
-     - -798.3
+     - -1521.7
      - extracted core
    * - q2_control_bandpass
      - <= 0.8
      -
-     - 0.7536
-     - 0.7846
-     - 0.7372
-     - 0.7678
-     - 1.9
+     - 0.7527
+     - 0.7842
+     - 0.7369
+     - 0.7663
+     - 2.0
      - extracted core
    * - q2_control_mc
      - <= 0.8
@@ -806,7 +806,7 @@ misses the limit.
 
 .. written by doc/results.py from the run's spec/values.csv
 
-Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
+Run: ``signoff run signoff/iguana_biquad.toml`` on commit 4fa193b.
 
 .. list-table::
    :header-rows: 1
@@ -823,35 +823,35 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
      - dB
      - 12 of 12
      - tt sample 12
-     - 1.214
-     - 4
+     - 4.38
+     - 5
    * - offset
      - reported (stretch)
      - mV
      - 3sigma of 16 samples
      -
-     - -30.05 to 31
+     - -24.41 to 20.79
      - reported
    * - vlv_offset_mc
      - <= 1.32
      - V
      - 16 of 16
-     - tt sample 15
-     - 0.9512
+     - tt sample 16
+     - 0.9236
      - 0
    * - offset_powerup_mc
      - >= 1
      -
      - 16 of 16
-     - tt sample 2
+     - tt sample 1
      - 0
-     - 11
+     - 7
    * - offset_max_abs
      - reported (stretch)
      - mV
      - 16 of 16
-     - tt sample 15
-     - 106.3
+     - tt sample 13
+     - 16.33
      - reported
    * - retries_offset
      - <= 0
@@ -864,9 +864,9 @@ Run: ``signoff run signoff/iguana_biquad.toml`` on commit 52547cd.
      - >= 1.8 and <= 2.2
      -
      - 12 of 12
-     - tt sample 10
-     - -12.57
-     - 8
+     - tt sample 2
+     - -25.59
+     - 7
    * - q2_control_mc
      - <= 0.8
      -
@@ -894,7 +894,7 @@ and checks the phase margin of that common-mode loop at every corner.
 
 .. written by doc/results.py from the run's spec/values.csv
 
-Run: ``signoff run signoff/gm_core.toml`` on commit 52547cd.
+Run: ``signoff run signoff/gm_core.toml`` on commit 4fa193b.
 
 .. list-table::
    :header-rows: 1
@@ -911,11 +911,11 @@ Run: ``signoff run signoff/gm_core.toml`` on commit 52547cd.
    * - core_cmfb_pm
      - >= 55
      - deg
-     - 73.78
-     - 75.73
-     - 81.88
-     - 65.58
-     - 19.2
+     - 74.93
+     - 76.27
+     - 82.26
+     - 67.33
+     - 22.4
      - extracted core
 
 .. core results end
@@ -982,15 +982,16 @@ sense loads take two R-C branches each, because their capacitance falls by a thi
 across the f0 range (design failure note "Model f0 off by the sense loads"). The model leaves out
 mismatch, the offset loops' correction and the common-mode loop dynamics, and holds no noise.
 The row model_f0 compares its f0 with the transistors over x = 0.1 to 0.9 in both ranges, each
-biquad at Q near 2 with its own Q control. In the run of 52547cd the largest f0 error of that
-sweep was 1.52 % at tt, 2.04 % at ss_hot, 1.75 % at ss_cold and 1.65 % at ff_cold, against 5 %.
+biquad at Q near 2 with its own Q control. In the run of 4fa193b the largest f0 error of that
+sweep was 1.70 % at tt, 2.02 % at ss_hot, 1.83 % at ss_cold and 1.84 % at ff_cold, against 5 %.
 
 The model's distortion comes from the quad's cubic term c3 alone (c3 = -0.35 to -0.49 over the
 corners, from the gm_cell bench). At 200 mVpp and tt its HD3 (``make records``) is -70.9 and
--69.5 dBc in the low range and -66.8 and -68.6 dBc in the high range at x = 0.1 and 0.9, where
-the transistors' swing bench of the same run reads -71.7, -75.6, -70.3 and -64.5 dBc. The model
-is within 6 dB of the transistors there, on both sides, so it gives the level of HD3 and its
-slope against level, not a figure to sign off.
+-69.5 dBc in the low range and -66.8 and -68.6 dBc in the high range at x = 0.1 and 0.9 (records
+of commit 4fa193b), where the transistors' swing bench of the run of 4fa193b reads -71.6, -75.6,
+-70.2 and -64.5 dBc. The model is
+within 6.1 dB of the transistors there, on both sides, so it gives the level of HD3 and its slope
+against level, not a figure to sign off.
 
 Layout
 ------
@@ -1027,35 +1028,35 @@ Known limits
 - The kit draws a 10 % area error for each npn13G2 instance, which spreads the gain of each quad
   by about 50 % at x = 0.1. Under mismatch the Q control then ends before Q = 2 in some samples,
   and the selectivity is read off its end point there, so bandpass_mc, bandpass_at_q2_mc and
-  q2_control_mc stay open. In the run of 52547cd the selectivity missed in 4 of 12 samples, at
-  x = 0.1 and, in sample 12, at x = 0.5, where the Q control ended at Q = 0.95 (X1 offset under
-  mismatch).
-- In that run 6 of the 72 mismatch points at x = 0.1 (samples 2, 10, 11 and 12) gave Q < 0 at
-  the end of the Q control, and sample 10 at x = 0.1, high range, has a right-half-plane pole
-  pair at u = +1. Some dice oscillate, at x = 0.1 at either end of the Q control and at x = 0.9
+  q2_control_mc stay open. In the run of 4fa193b the selectivity missed in 5 of 12 samples,
+  each time at x = 0.1. In samples 6, 7 and 12 the Q control ended at Q = 0.57 to 0.93 (u = -1),
+  and in samples 6, 9 and 11 the selectivity missed with Q between 1.92 and 2.33 (X1 offset
+  under mismatch).
+- In that run 3 of the 72 mismatch points at x = 0.1 (sample 1 in the low range, sample 2 in
+  both ranges) gave Q < 0, a right-half-plane pole pair, at u = +1. Some dice oscillate, at x = 0.1 at either end of the Q control and at x = 0.9
   at its high-Q end (u = -1). The bandpass bench still printed a selectivity for those points,
   read off the response peak. The Q-control span that holds on every die has not been worked
   out, and the stability row q_control_stable runs without mismatch only.
-- A power-up made straight at x = 0.1 ends 0.27 to 1.10 V off the operating point in 8 of 16
+- A power-up made straight at x = 0.1 ends 0.32 to 0.98 V off the operating point in 6 of 16
   mismatch samples, because the offset loops relax while Gm12 and Gm21 steer less than the
-  offset currents (offset_powerup_mc). At x = 0.9, 4 samples are 10.7 to 15.4 mV off at the end
+  offset currents (offset_powerup_mc). At x = 0.9, 2 samples are 10.1 and 12.9 mV off at the end
   of the run, the X2 loop still settling. A power-up at mid tuning, then tuned, holds in every
   sample.
 - The n-well under the offset loops' sense resistors (on their tail node t) is not drawn, and its
   junction estimate of 120 fF is not in the schematic, because it stalled the ff_cold power-up
   (CMFB sense well junction). The gm_cmfb sense well is drawn on ta, and its junction is in the
   extracted netlist.
-- The output common mode is 2.00 V (ff_cold) to 2.25 V (ss_cold) in the run of 52547cd against
-  the planned 1.85 V. At ss_hot, 2.97 V, it is 2.24 V, which leaves about 0.73 V across the
+- The output common mode is 2.03 V (ff_cold) to 2.26 V (ss_cold) in the run of 4fa193b against
+  the planned 1.85 V. At ss_hot, 2.97 V, it is 2.25 V, which leaves about 0.72 V across the
   buffer's current source.
-- The X2 CMFB has 43.6 to 50.0 dB of DC gain at tt, ss_hot and ss_cold and 60.2 to 62.8 dB at
-  ff_cold in the run of 52547cd, against the 60 dB aim (Design review, First review, DR6). The
+- The X2 CMFB has 43.5 to 50.3 dB of DC gain at tt, ss_hot and ss_cold and 58.7 to 64.4 dB at
+  ff_cold in the run of 4fa193b, against the 60 dB aim (Design review, First review, DR6). The
   startup and cm_shift rows hold.
 - The gm_cell bench reads the cell's common-mode over differential transconductance at x = 0.5
   at -11.1 to -26.0 dB at 10 MHz but -0.6 to +1.3 dB at 200 MHz, over the corners of the run of
-  52547cd: the M3/M4 mirror does not keep pace with the quad at f0 (Design review, First review,
+  4fa193b: the M3/M4 mirror does not keep pace with the quad at f0 (Design review, First review,
   DR1). The CM loops that this feeds keep their phase margin (rows cmfb_pm and core_cmfb_pm).
 - The design does not meet the input noise stretch row (see Noise).
 - The behavioural model holds no mismatch, noise, offset correction or common-mode loop
-  dynamics, and its HD3 is within 6 dB of the transistors' (see Behavioural model).
+  dynamics, and its HD3 is within 6.1 dB of the transistors' (see Behavioural model).
 - Only gm_cell and gm_cmfb are drawn.

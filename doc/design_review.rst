@@ -409,7 +409,7 @@ on the merged layouts unless a row names the whole run of the README table.
      - gm_core (core_cmfb_pm)
    * - L8
      - A late tuning current or ibias with 0.5 pF per pin put 1.63 V on a gm12 lv cascode
-       (x = 0.1, ff_cold).
+       (ff_cold, before the fix).
      - serious
-     - Offset loops held off below a fifth of the tuning current, and vpb from an internal diode.
+     - Offset loops held off below a fifth of the tuning current, vpb from an internal diode.
      - swing

@@ -4,65 +4,43 @@ Last whole run
 The results tables of the README and the datasheet come from the run below. These notes will be
 replaced when the tables are written from a new run.
 
-Run of 52547cd
+Run of 4fa193b
 --------------
 
-The run was ``bash .ci/run`` on a clean clone of commit 52547cd with an empty HOME and CI=true.
+The run was ``bash .ci/run`` on a clean clone of commit 4fa193b with an empty HOME and CI=true.
 Every bench simulated gm_cell and gm_cmfb from their extracted layouts and the other five blocks
 from their schematics. The model bench compiled the Verilog-A blocks of ``make model`` and took
 their parameters from block benches of the extracted cells at each corner.
 
-- 425 tests passed.
+- 427 tests passed.
 - ``signoff run signoff/gm_core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, core_cmfb_pm
   and the layout fault).
 - ``signoff run signoff/iguana_biquad.toml`` ended SIGNOFF OPEN. 50 of 54 spec items were met,
-  and the three planted faults (the two CMFB faults on the drawn, faulty gm_cmfb and the
-  predistortion fault with unequal diode emitters) were caught.
-- model_f0 was met at every corner: the largest f0 error of the model against the transistors,
-  over x = 0.1 to 0.9 in both ranges at Q near 2, was 1.52 % at tt, 2.04 % at ss_hot, 1.75 % at
-  ss_cold and 1.65 % at ff_cold, with no retry. gm_law_zero read |x_zero| under 1.3e-5.
+  and the three planted faults were caught.
+- The swing bench ran its ten power-up orders, with 0.5 pF on every current pin, at every
+  corner with no rerun. vlv_peak read 1.096 V (tt), 1.234 V (ss_hot), 1.188 V (ss_cold) and
+  1.143 V (ff_cold), and vce_peak 1.308, 1.371, 1.235 and 1.288 V.
+- model_f0 read 1.70 % (tt), 2.02 % (ss_hot), 1.83 % (ss_cold) and 1.84 % (ff_cold), with no
+  retry.
 - The four open spec items were bandpass_mc, bandpass_at_q2_mc and q2_control_mc (the quads' gain
   mismatch) and offset_powerup_mc. They stand on the pending list with this run's figures by
   sample.
 
-The run printed 1788 s of wall time on 8 cores, 12 s under the 30 minutes we aim at. It printed
-a CPU time of 0 s, which is wrong: .ci/run piped the shell's ``times`` into awk, and in a pipe it
-runs in a subshell that has waited for nothing. .ci/run now writes ``times`` to a file first, so
-this run has no CPU figure. By the times of its files, its slowest bench runs were bandpass_tran
-(594 s) and offset sample 10 (563 s) against their 30-minute limits, then swing at 372 to 379 s a
-corner against 20 minutes. The model bench took 146 to 222 s a corner, and gm_cell 16 to 19 s.
+The netlist of this run has new devices in bias and offset_loop, so the kit's mismatch draws of
+a sample number are not those of the earlier runs, and the mismatch rows cannot be compared
+sample by sample with them.
 
-Run of 72afedb
---------------
-
-Commit 72afedb wrote the results above into the docs and mended the CPU count of .ci/run. Its
-clean-clone run (empty HOME, CI=true) exited 0 with the same verdicts: 425 tests passed, gm_core
-SIGNOFF PASS, iguana_biquad SIGNOFF OPEN on the same four mismatch rows, and its values.csv is
-identical to the run of 52547cd. It printed 2018 s of wall time, 218 s over the 30 minutes we aim
-at, and 13562 s of CPU time. On 8 cores that CPU time alone is 1695 s, so the whole check sits
-at the edge of the aim, and the spread between the two runs (1788 and 2018 s for the same work)
-decides which side it lands on. By the times of its files the benches took 12148 s in all, the
-offset bench 3495 s of it: in sample 10 the power-up straight at ratio 0.1 took 431 s of that
-sample's 691 s.
-
-Run of 59ad163
---------------
-
-Commit 59ad163 added the notes above and changed no source. Its clean-clone run (empty HOME,
-CI=true) exited 0 with the same verdicts: 425 tests passed, gm_core SIGNOFF PASS, iguana_biquad
-SIGNOFF OPEN on the same four mismatch rows and the three faults caught. doc/results.py, run on
-its build folder, wrote the README and datasheet tables byte for byte as they stand from the run
-of 52547cd. It printed 1688 s of wall time and 11198 s of CPU time. The log, stamped line by line
-outside .ci/run, splits the wall time into 24 s before sign-off (setup, tests, layout, model),
-17 s for gm_core, 1384 s for iguana_biquad's spec rows and 262 s for its three faults, whose
-runs use two jobs a fault. The three clean-clone runs of the same work printed 1788, 2018 and
-1688 s.
+The run printed 1827 s of wall time on 8 cores, 27 s over the 30 minutes we aim at, and 12156 s
+of CPU time. The spec rows took 1457 s and the three faults 327 s. The swing bench took 491 to
+511 s a corner with its ten orders (372 to 379 s with six orders in the run of 52547cd). By the
+times of its files the slowest bench runs were bandpass_tran (580 s) and offset sample 16 (445 s)
+against their 30-minute limits.
 
 Against the schematic run of 7c44a31
 ------------------------------------
 
 The drawn core moved these figures against the schematic run of commit 7c44a31. The run of
-52547cd read the same figures as 86de3ef in every cell of this table.
+4fa193b read 418.7 MHz, 0.784, 7.0 to 7.5 and 0.84 to 1.01 us for the four figures.
 
 .. list-table::
    :header-rows: 1

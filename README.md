@@ -25,42 +25,42 @@ through a +-Gm damping cell.
 
 <!-- results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/iguana_biquad.toml` on commit 52547cd, with gm_cell and gm_cmfb from their extracted layouts (Magic's capacitance with the n-well junctions added by layout/extraction.py), every other block from its schematic; the status column is the one signoff prints, which names the schematic because five blocks of every bench stay schematic. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
+Run: `signoff run signoff/iguana_biquad.toml` on commit 4fa193b, with gm_cell and gm_cmfb from their extracted layouts (Magic's capacitance with the n-well junctions added by layout/extraction.py), every other block from its schematic; the status column is the one signoff prints, which names the schematic because five blocks of every bench stay schematic. A mismatch row shows its worst sample, and the offset row its mean minus and plus 3 sigma.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 14.63 | 11.3 | 12.88 | 17.46 | met on the schematic |
-| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 149.3 | 115.4 | 135.5 | 178.5 | met on the schematic |
-| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 45.7 | 35.96 | 41.6 | 52.84 | met on the schematic |
-| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 534.4 | 418.3 | 515.1 | 612.6 | met on the schematic |
-| q50_low | q.q50_min | <= 1.5 |  | 0.8304 | 0.9375 | 0.8984 | 0.7474 | met on the schematic |
-| q50_high | q.q50_max | >= 3 |  | 5.279 | 4.573 | 5.295 | 5.625 | met on the schematic |
-| q200_low | q.q200_min | <= 1.5 |  | 0.9572 | 1.053 | 0.9759 | 0.9192 | met on the schematic |
-| q200_high | q.q200_max | >= 3 |  | 3.869 | 4.019 | 3.746 | 4.2 | met on the schematic |
-| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -71.69 | -73.62 | -70.31 | -71.11 | met on the schematic |
-| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -75.62 | -77.13 | -73.08 | -78 | met on the schematic |
-| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -70.28 | -70.56 | -67.57 | -70.95 | met on the schematic |
-| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -64.49 | -71.41 | -66.15 | -61.69 | met on the schematic |
-| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.301 | 1.359 | 1.225 | 1.29 | met on the schematic |
-| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.073 | 1.223 | 1.155 | 1.094 | met on the schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 77.56 | 74.09 | 83.5 | 70.45 | met on the schematic |
-| power | power.p_mw | <= 22 | mW | 20.3 |  |  |  | met on the schematic |
-| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.76 |  |  |  | met on the schematic |
-| bandpass | bandpass.sel_db | >= 9 | dB | 13.48 | 13.54 | 13.47 | 13.39 | met on the schematic |
-| bandpass_mc | bandpass.sel_db | >= 9 | dB | 1.214 |  |  |  | missed on the schematic |
-| startup | startup.settle_us | <= 2 | us | 1.018 | 1.01 | 1.012 | 1.01 | met on the schematic |
-| model_f0 | model.f0_err_pct | <= 5 | % | 1.52 | 2.04 | 1.75 | 1.65 | met on the schematic |
-| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1323 | 0.2107 | 0.1249 | 0.1212 | met on the schematic (stretch) |
-| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 160.1 | 147.9 | 152.1 | 166 | missed on the schematic (stretch) |
-| offset | offset.vos_mv | reported | mV | -30.05 to 31 |  |  |  | measured on the schematic (stretch) |
-| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.07633 | 0.1217 | 0.07133 | 0.09176 | met on the schematic |
-| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 2.041 | 2.04 | 1.992 | 2.05 | met on the schematic |
-| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.7536 | 0.7846 | 0.7372 | 0.7678 | met on the schematic |
-| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.268 | 0.23 | 0.0787 | 0.194 | met on the schematic |
-| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 2.002 | 2.047 | 1.973 | 1.963 | met on the schematic |
-| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.954 |  |  |  | met on the schematic |
-| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.965 | 1.964 | 1.97 | 1.97 | met on the schematic (stretch) |
-| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.117 | 0.0608 | 0.312 | 0.0895 | met on the schematic (stretch) |
+| f0_low_min | f0.f0_low_r01_mhz | <= 25 | MHz | 14.64 | 11.3 | 12.89 | 17.5 | met on the schematic |
+| f0_low_max | f0.f0_low_r09_mhz | >= 100 | MHz | 149.6 | 115.5 | 135.6 | 179.2 | met on the schematic |
+| f0_high_min | f0.f0_high_r01_mhz | <= 90 | MHz | 45.75 | 35.96 | 41.61 | 52.96 | met on the schematic |
+| f0_high_max | f0.f0_high_r09_mhz | >= 400 | MHz | 536 | 418.7 | 516 | 616 | met on the schematic |
+| q50_low | q.q50_min | <= 1.5 |  | 0.8292 | 0.9368 | 0.8977 | 0.7455 | met on the schematic |
+| q50_high | q.q50_max | >= 3 |  | 5.29 | 4.575 | 5.298 | 5.652 | met on the schematic |
+| q200_low | q.q200_min | <= 1.5 |  | 0.9546 | 1.051 | 0.9744 | 0.9156 | met on the schematic |
+| q200_high | q.q200_max | >= 3 |  | 3.853 | 4.006 | 3.734 | 4.179 | met on the schematic |
+| hd3_low_r01 | swing.hd3_low_r01_dbc | <= -40 | dBc | -71.61 | -73.77 | -70.44 | -70.89 | met on the schematic |
+| hd3_low_r09 | swing.hd3_low_r09_dbc | <= -40 | dBc | -75.61 | -77.53 | -73.27 | -77.83 | met on the schematic |
+| hd3_high_r01 | swing.hd3_high_r01_dbc | <= -40 | dBc | -70.24 | -70.53 | -67.63 | -70.74 | met on the schematic |
+| hd3_high_r09 | swing.hd3_high_r09_dbc | <= -40 | dBc | -64.47 | -71.19 | -66.05 | -61.74 | met on the schematic |
+| vce_peak | swing.vce_max_v | <= 1.5 | V | 1.308 | 1.371 | 1.235 | 1.288 | met on the schematic |
+| vlv_peak | swing.vlv_max_v | <= 1.32 | V | 1.096 | 1.234 | 1.188 | 1.143 | met on the schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 | deg | 78.65 | 74.56 | 83.91 | 72.78 | met on the schematic |
+| power | power.p_mw | <= 22 | mW | 20.66 |  |  |  | met on the schematic |
+| bandpass_tt | bandpass_tran.sel_db | >= 9 | dB | 13.79 |  |  |  | met on the schematic |
+| bandpass | bandpass.sel_db | >= 9 | dB | 13.53 | 13.57 | 13.5 | 13.45 | met on the schematic |
+| bandpass_mc | bandpass.sel_db | >= 9 | dB | 4.38 |  |  |  | missed on the schematic |
+| startup | startup.settle_us | <= 2 | us | 1.013 | 0.9821 | 1.012 | 0.8441 | met on the schematic |
+| model_f0 | model.f0_err_pct | <= 5 | % | 1.7 | 2.02 | 1.83 | 1.84 | met on the schematic |
+| cm_shift | tuning.vocm_shift_mv | <= 25 | mV | 0.1349 | 0.2107 | 0.1189 | 0.1241 | met on the schematic (stretch) |
+| noise_in | noise.vn_in_nv | <= 15 | nV/rtHz | 160.4 | 148 | 152.3 | 168.2 | missed on the schematic (stretch) |
+| offset | offset.vos_mv | reported | mV | -24.41 to 20.79 |  |  |  | measured on the schematic (stretch) |
+| q_control_stable | qends.inv_q_min | >= 0.02 |  | 0.07516 | 0.1213 | 0.07106 | 0.0897 | met on the schematic |
+| f0_at_q2 | f0.q_at_f0 | >= 1.9 and <= 2.1 |  | 2.039 | 2.039 | 2.05 | 2.048 | met on the schematic |
+| q2_control | f0.u_q2_abs_max | <= 0.8 |  | 0.7527 | 0.7842 | 0.7369 | 0.7663 | met on the schematic |
+| q_f0_target | q.f0_miss_pct | <= 1 | % | 0.272 | 0.231 | 0.0793 | 0.206 | met on the schematic |
+| hd3_at_q2 | swing.q_at_hd3 | >= 1.9 and <= 2.1 |  | 2.002 | 2.041 | 1.972 | 1.962 | met on the schematic |
+| bandpass_tran_at_q2 | bandpass_tran.q_at_tran | >= 1.9 and <= 2.1 |  | 1.956 |  |  |  | met on the schematic |
+| noise_at_q2 | noise.q | >= 1.9 and <= 2.1 |  | 1.967 | 1.965 | 1.972 | 1.973 | met on the schematic (stretch) |
+| noise_f0_target | noise.f0_miss_pct | <= 2 | % | 0.126 | 0.0563 | 0.32 | 1.28 | met on the schematic (stretch) |
 | startup_range_open | startup.settle_open_us | <= 2 | us | 9e-06 | 1.1e-05 | 1.1e-05 | 8e-06 | met on the schematic |
 | startup_range_close | startup.settle_close_us | <= 2 | us | 3e-06 | 9e-06 | 7e-06 | 7e-06 | met on the schematic |
 | swing_reruns | swing.reruns | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
@@ -72,17 +72,17 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 52547cd, with gm_cell an
 | retries_tuning | tuning.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_noise | noise.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_tran | bandpass_tran.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
-| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 7.244 | 7.518 | 7.248 | 7.074 | met on the schematic |
-| offset_loop_pm | offset_loop.pm_deg | >= 55 | deg | 83.23 | 83.68 | 85.89 | 80.58 | met on the schematic |
-| offset_loop_crossover | offset_loop.f0_over_ugf | >= 10 |  | 24.51 | 24.21 | 34.06 | 20.59 | met on the schematic |
+| fpole_ratio | fpole.fpole_ratio | >= 3.5 |  | 7.219 | 7.51 | 7.237 | 7.032 | met on the schematic |
+| offset_loop_pm | offset_loop.pm_deg | >= 55 | deg | 83.25 | 83.66 | 85.85 | 80.69 | met on the schematic |
+| offset_loop_crossover | offset_loop.f0_over_ugf | >= 10 |  | 24.39 | 24.16 | 34.19 | 20.48 | met on the schematic |
 | retries_offset_loop | offset_loop.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 0.9512 |  |  |  | met on the schematic |
+| vlv_offset_mc | offset.vlv_max_v | <= 1.32 | V | 0.9236 |  |  |  | met on the schematic |
 | offset_powerup_mc | offset.powerup_settled | >= 1 |  | 0 |  |  |  | missed on the schematic |
-| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 106.3 |  |  |  | measured on the schematic (stretch) |
+| offset_max_abs | offset.vos_max_abs_mv | reported | mV | 16.33 |  |  |  | measured on the schematic (stretch) |
 | retries_offset | offset.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
-| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 1.954 | 2.04 | 2.051 | 2.05 | met on the schematic |
-| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | -12.57 |  |  |  | missed on the schematic |
-| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.7536 | 0.7846 | 0.7372 | 0.7678 | met on the schematic |
+| bandpass_at_q2 | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | 1.956 | 2.039 | 2.05 | 2.048 | met on the schematic |
+| bandpass_at_q2_mc | bandpass.q_at_sel | >= 1.8 and <= 2.2 |  | -25.59 |  |  |  | missed on the schematic |
+| q2_control_bandpass | bandpass.u_q2_abs | <= 0.8 |  | 0.7527 | 0.7842 | 0.7369 | 0.7663 | met on the schematic |
 | q2_control_mc | bandpass.u_q2_abs | <= 0.8 |  | 1 |  |  |  | missed on the schematic |
 | retries_bandpass | bandpass.retries | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | retries_bandpass_mc | bandpass.retries | <= 0 |  | 0 |  |  |  | met on the schematic |
@@ -95,11 +95,11 @@ Run: `signoff run signoff/iguana_biquad.toml` on commit 52547cd, with gm_cell an
 
 <!-- core results begin -->
 <!-- written by doc/results.py from the run's spec/values.csv -->
-Run: `signoff run signoff/gm_core.toml` on commit 52547cd, with gm_cell and gm_cmfb from their extracted layouts, the blocks around them in the bench from their schematics.
+Run: `signoff run signoff/gm_core.toml` on commit 4fa193b, with gm_cell and gm_cmfb from their extracted layouts, the blocks around them in the bench from their schematics.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| core_cmfb_pm | core_cmfb.pm_deg | >= 55 | deg | 73.78 | 75.73 | 81.88 | 65.58 | met |
+| core_cmfb_pm | core_cmfb.pm_deg | >= 55 | deg | 74.93 | 76.27 | 82.26 | 67.33 | met |
 <!-- core results end -->
 
 Both tables are written by `doc/results.py` from the spec/values.csv and spec/table.md of the
