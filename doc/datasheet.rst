@@ -189,7 +189,7 @@ output resistance while it is on. They cover ten orders:
 Until a late current arrives, its pin is open and its source draws no current. A source that
 leaks while off, for example through 10 Mohm to ground, is not among the orders. The four late
 orders at x = 0.1 with such a source, run once at each corner outside the sign-off on the
-extracted core, peaked at 1.227 V on an lv device (ss_hot), as with an open pin.
+netlist of 0295f43 with the core extracted, peaked at 1.227 V on an lv device (ss_hot), as with an open pin.
 
 While the tuning pins carry less than a fifth of their current, the offset loops are switched off
 with their integrators held at the reference, and a hold current keeps the predistortion outputs
@@ -198,8 +198,8 @@ take their gate from an internal diode fed from the bias block, not from the ibi
 with late Q currents or a late range pin are not simulated.
 
 A pin capacitance above 0.5 pF is not supported. With 2 pF on a late ibias pin, the late-ibias
-deck at x = 0.1 and ss_cold, run once outside the sign-off on the extracted core, put 1.78 V on an
-lv device of Gm12 (design failure note on late currents and pin capacitance).
+deck at x = 0.1 and ss_cold, run once outside the sign-off on the netlist of 0295f43 with the core
+extracted, put 1.78 V on an lv device of Gm12 (design failure note on late currents and pin capacitance).
 
 Results
 -------

@@ -95,4 +95,5 @@ Outside the bench
   ss_hot and ff_cold) stayed under 1.25 V. The datasheet states the 0.5 pF as a condition.
 
 Figures are from the power-up decks of the swing bench with gm_cell and gm_cmfb extracted and
-every other block from its schematic.
+every other block from its schematic. The runs before the fix used the netlist of
+commit 6243763, and every run after it the netlist of commit 0295f43.
